@@ -1,0 +1,38 @@
+CELLS     := bias track_hold ladder comparator ota mdac phases
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS  := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+PYTHON    ?= python3
+
+.PHONY: all netlist rtl convert test signoff clean
+
+all: netlist rtl
+
+# LEAF CELLS
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
+	@test -s $@
+
+# LOGIC
+rtl: build/rtl/adc8_logic.vvp
+
+build/rtl/adc8_logic.vvp: rtl/adc8_sequencer.sv rtl/adc8_correction.sv rtl/adc8_logic.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s adc8_logic $^
+
+# CONVERTER AT TYPICAL
+convert: all
+	signoff sim signoff/adc8.toml convert --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/adc8.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""adc8 measurement and trim code."""

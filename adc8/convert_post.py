@@ -1,0 +1,43 @@
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from adc8 import measure
+
+COLUMNS = ["time", "v(clk)", "v(valid)"] + [f"v(code{bit})" for bit in range(8)] + [
+    "v(vd)", "v(vdd)", "v(vrp_src)", "v(vrn_src)", "i(vsup)", "i(vrp)", "i(vrn)"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="codes and power of the stepped-input converter run")
+    parser.add_argument("--samples", type=int, required=True, help="codes the deck must produce")
+    parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "convert.dat"))
+    parser.add_argument("--window", type=float, nargs=2, default=(385e-9, 8885e-9),
+                        help="power averaging window, s")
+    args = parser.parse_args(argv)
+
+    table = measure.read_table(args.data, COLUMNS)
+    supply = float(np.median(table["v(vdd)"]))
+    bits = [table[f"v(code{bit})"] for bit in range(8)]
+    rows = measure.decode_codes(table["time"], table["v(clk)"], table["v(valid)"], bits, table["v(vd)"], supply)
+    if len(rows) != args.samples:
+        raise SystemExit(f"convert_post: {len(rows)} codes, expected {args.samples}")
+    errors = measure.code_errors(rows)
+    ideal = measure.ideal_code([row[1] for row in rows])
+    for index, ((sample, vin, code), error, expect) in enumerate(zip(rows, errors, ideal), 1):
+        print(f"sample {index:2d}  t {sample * 1e9:8.1f} ns  vin {vin * 1e3:8.2f} mV  code {code:3d}  ideal {expect:3d}  error {error:+d}")
+
+    power = measure.average_power(
+        table["time"],
+        [(table["v(vdd)"], table["i(vsup)"]), (table["v(vrp_src)"], table["i(vrp)"]),
+         (table["v(vrn_src)"], table["i(vrn)"])],
+        *args.window)
+    print(f"code_error_lsb = {abs(measure.worst(errors)):g}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

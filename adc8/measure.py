@@ -1,0 +1,148 @@
+import math
+
+import numpy as np
+
+VREF = 0.5
+BITS = 8
+FULL_SCALE = 2 * VREF                 # differential, peak to peak
+LSB = FULL_SCALE / 2**BITS
+BOLTZMANN = 1.380649e-23
+
+# Codes of the eight passes come out at the edge that starts pass 2 of the next conversion.
+LATENCY_EDGES = 9
+
+
+def ideal_code(volts):
+    """Code of an ideal 8-bit quantizer over the differential input range."""
+    code = np.floor(np.asarray(volts, dtype=float) / LSB + 2 ** (BITS - 1))
+    return np.clip(code, 0, 2**BITS - 1).astype(int)
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not header or not rows:
+        raise ValueError(f"{path}: no data")
+    if any(len(row) != len(header) for row in rows):
+        raise ValueError(f"{path}: ragged rows")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path}: unreadable number ({error})") from None
+    table = {}
+    for name in names:
+        if name not in header:
+            raise ValueError(f"{path}: no column {name}")
+        table[name] = data[:, header.index(name)]
+    if not np.all(np.diff(table[names[0]]) > 0):
+        raise ValueError(f"{path}: time is not increasing")
+    return table
+
+
+def crossings(time, signal, level, rising=True):
+    """Interpolated times at which the signal passes the level in one direction."""
+    time = np.asarray(time, dtype=float)
+    above = np.asarray(signal, dtype=float) > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def decode_codes(time, clk, valid, bits, vin, supply):
+    """Each valid code with the input at the clock edge that sampled it.
+
+    bits is a list of the eight code pins, bit 0 first. Returns (sample_time, vin, code) rows.
+    """
+    if len(bits) != BITS:
+        raise ValueError(f"expected {BITS} code bits, got {len(bits)}")
+    level = supply / 2
+    edges = crossings(time, clk, level)
+    if len(edges) < LATENCY_EDGES + 2:
+        raise ValueError("too few clock edges")
+    period = float(np.median(np.diff(edges)))
+    rows = []
+    for start in crossings(time, valid, level):
+        edge = np.searchsorted(edges, start) - 1
+        if edge < LATENCY_EDGES or start - edges[edge] > period / 4:
+            raise ValueError(f"valid at {start:.4g} s does not follow a clock edge")
+        middle = start + period / 2
+        code = 0
+        for weight, pin in enumerate(bits):
+            code |= int(np.interp(middle, time, pin) > level) << weight
+        sample = edges[edge - LATENCY_EDGES]
+        rows.append((sample, float(np.interp(sample, time, vin)), code))
+    if not rows:
+        raise ValueError("no valid code")
+    return rows
+
+
+def code_errors(rows):
+    """Code minus ideal code for each (sample_time, vin, code) row."""
+    vin = np.array([row[1] for row in rows])
+    codes = np.array([row[2] for row in rows])
+    return codes - ideal_code(vin)
+
+
+def worst(values):
+    """The entry of largest magnitude, sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no finite values")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def average_power(time, pairs, start, stop):
+    """Mean power delivered by sources over [start, stop].
+
+    pairs holds (volts, amps) arrays per source, with ngspice's sign: a source
+    that delivers power carries a negative current.
+    """
+    time = np.asarray(time, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise ValueError("window outside the data")
+    grid = np.linspace(start, stop, 20001)
+    total = np.zeros_like(grid)
+    for volts, amps in pairs:
+        total -= np.interp(grid, time, volts) * np.interp(grid, time, amps)
+    return float(np.trapezoid(total, grid) / (stop - start))
+
+
+def settling_time(time, signal, start, stop, tolerance):
+    """Time after start until the signal stays within tolerance of its value at stop."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise ValueError("window outside the data")
+    final = np.interp(stop, time, signal)
+    inside = (time >= start) & (time <= stop)
+    t, error = time[inside], np.abs(signal[inside] - final)
+    outside = np.nonzero(error > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= t.size:
+        raise ValueError("not settled by the end of the window")
+    t0, t1 = t[last], t[last + 1]
+    e0, e1 = error[last], error[last + 1]
+    return float(t0 + (e0 - tolerance) * (t1 - t0) / (e0 - e1) - start)
+
+
+def ktc(capacitance, kelvin):
+    """Mean-square voltage that sampling leaves on one capacitor."""
+    if capacitance <= 0 or kelvin <= 0:
+        raise ValueError("capacitance and temperature must be positive")
+    return BOLTZMANN * kelvin / capacitance
+
+
+def input_noise_lsb(mean_squares):
+    """rms of uncorrelated input-referred mean-square voltages, in LSB."""
+    values = list(mean_squares)
+    if not values or any(not math.isfinite(v) or v < 0 for v in values):
+        raise ValueError("noise terms must be finite and not negative")
+    return math.sqrt(sum(values)) / LSB
