@@ -14,7 +14,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="codes and power of the stepped-input converter run")
     parser.add_argument("--samples", type=int, required=True, help="codes the deck must produce")
     parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "convert.dat"))
-    parser.add_argument("--window", type=float, nargs=2, default=(385e-9, 8885e-9),
+    parser.add_argument("--window", type=float, nargs=2, default=(72.5e-9, 7072.5e-9),
                         help="power averaging window, s")
     args = parser.parse_args(argv)
 

@@ -146,3 +146,44 @@ def input_noise_lsb(mean_squares):
     if not values or any(not math.isfinite(v) or v < 0 for v in values):
         raise ValueError("noise terms must be finite and not negative")
     return math.sqrt(sum(values)) / LSB
+
+
+# Trim codes move the offset by about 0.4 LSB, so the offset is read to a small fraction of
+# an LSB from analog values rather than from the 8-bit code. The code mapping puts every
+# transition a quarter LSB below the ideal one, which the offset includes.
+MAPPING_OFFSET_LSB = 0.25
+PASSES = 8
+
+
+def conversion_offset_lsb(decisions, last_residue, vin, vref=VREF):
+    """Input-referred offset of one whole conversion, in LSB.
+
+    decisions holds d1 to d7, last_residue is r7 (the output of pass 8) and vin the
+    differential input at the sampling edge. The converter's estimate of the input is the
+    sum of the decisions at their pass weights plus r7 at the weight of pass 8.
+    """
+    decisions = list(decisions)
+    if len(decisions) != PASSES - 1 or any(d not in (-1, 0, 1) for d in decisions):
+        raise ValueError("need seven decisions of -1, 0 or +1")
+    if not math.isfinite(last_residue) or abs(last_residue) > vref:
+        raise ValueError(f"last residue {last_residue} V is out of range")
+    estimate = sum(d * vref / 2**k for k, d in enumerate(decisions, 1)) + last_residue / 2**(PASSES - 1)
+    return (estimate - vin) / LSB + MAPPING_OFFSET_LSB
+
+
+def residue_offset_lsb(held, first, second, vin):
+    """Input-referred offset of a whole conversion from its first two residues, in LSB.
+
+    held is the track-and-hold output that pair A samples, first and second are r1 and r2
+    with d1 = d2 = 0. The held value carries the front-end offset F at full weight. Each
+    residue adds its own error (e_A = r1 - 2 held for pair A, e_B = r2 - 2 r1 for pair B),
+    and the pairs alternate over the seven amplifying passes, so the error of pass k
+    reaches the input divided by 2^k.
+    """
+    values = (held, first, second, vin)
+    if not all(math.isfinite(v) for v in values) or max(abs(v) for v in values) > VREF / 4:
+        raise ValueError(f"residues {values} are not those of a near-zero input with d = 0")
+    error_a = first - 2 * held
+    error_b = second - 2 * first
+    carried = sum((error_a if k % 2 else error_b) / 2**k for k in range(1, PASSES))
+    return (held + carried - vin) / LSB + MAPPING_OFFSET_LSB

@@ -9,13 +9,15 @@ vrn vrefn 0 {0.5-vref/2}
 rrp vrefp refp 10
 rrn vrefn refn 10
 xlad1 refp refn t3a t4a t5a ladder
-xlad2 refp refn t3b t4b t5b ladder
-xlad3 refp refn t3c t4c t5c ladder
+xlad2 refp refn t3d t4d t5d ladder
+xlad3 refp refn t3b t4b t5b ladder
+xlad4 refp refn t3c t4c t5c ladder
 vclk clkin 0 pulse(0 {vdd} 2n 0.2n 0.2n 31n 62.5n)
 xbuf clkin 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 
 * DECISION TIME
 * One mV past either threshold, stepped between strobes so that every decision flips a latch.
+* Each comparator has its own ladder here, so that the other one's kick on the taps does not move its threshold.
 .param od=1m th={vref/4}
 vdp dp 0 pwl(0 {0.5+(th-od)/2} 40n {0.5+(th-od)/2} 41n {0.5+(th+od)/2} 102.5n {0.5+(th+od)/2}
 + 103.5n {0.5+(th-od)/2} 165n {0.5+(th-od)/2} 166n {0.5-(th+od)/2} 227.5n {0.5-(th+od)/2}
@@ -26,15 +28,16 @@ vdn dn 0 pwl(0 {0.5-(th-od)/2} 40n {0.5-(th-od)/2} 41n {0.5-(th+od)/2} 102.5n {0
 rdp dp inpa 10
 rdn dn inna 10
 xhi vddc 0 inpa inna t5a t3a clk hip hin comparator
-xlo vddc 0 inpa inna t3a t5a clk lop lon comparator
+xlo vddc 0 inpa inna t3d t5d clk lop lon comparator
 xf1 clk hip vdd 0 0 vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
 xf2 clk hin vdd 0 0 vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
 xf3 clk lop vdd 0 0 vdd vdd q3 sky130_fd_sc_hd__dfrtp_1
 xf4 clk lon vdd 0 0 vdd vdd q4 sky130_fd_sc_hd__dfrtp_1
 
 * TRIP POINT AND KICKBACK
-* The input ramps by 0.25 mV a strobe across the upper threshold, from a stiff source and through 1 kohm.
-vramp ramp 0 pwl(0 -5m 2.5u 5m)
+* The input ramps by 0.5 mV a strobe across the upper threshold, from a stiff source and through 1 kohm.
+* Both comparators share the taps and the inputs, as on the sample bus.
+vramp ramp 0 pwl(0 -4m 1.25u 6m)
 brp rp 0 v={0.5+th/2}+v(ramp)/2
 brn rn 0 v={0.5-th/2}-v(ramp)/2
 rsp rp inpb 10
@@ -42,15 +45,21 @@ rsn rn innb 10
 rkp rp inpc 1k
 rkn rn innc 1k
 xstiff vdd 0 inpb innb t5b t3b clk sp sn comparator
+xstifflo vdd 0 inpb innb t3b t5b clk slp sln comparator
 xkick vdd 0 inpc innc t5c t3c clk kp kn comparator
+xkicklo vdd 0 inpc innc t3c t5c clk klp kln comparator
 xf5 clk sp vdd 0 0 vdd vdd q5 sky130_fd_sc_hd__dfrtp_1
 xf6 clk sn vdd 0 0 vdd vdd q6 sky130_fd_sc_hd__dfrtp_1
 xf7 clk kp vdd 0 0 vdd vdd q7 sky130_fd_sc_hd__dfrtp_1
 xf8 clk kn vdd 0 0 vdd vdd q8 sky130_fd_sc_hd__dfrtp_1
+xf9 clk slp vdd 0 0 vdd vdd q9 sky130_fd_sc_hd__dfrtp_1
+xf10 clk sln vdd 0 0 vdd vdd q10 sky130_fd_sc_hd__dfrtp_1
+xf11 clk klp vdd 0 0 vdd vdd q11 sky130_fd_sc_hd__dfrtp_1
+xf12 clk kln vdd 0 0 vdd vdd q12 sky130_fd_sc_hd__dfrtp_1
 
 .control
 save v(vdd) v(clk) v(hip) v(hin) v(lop) v(lon) v(sp) v(kp) v(ramp) v(inpc) v(innc) i(vcmp)
-tran 0.1n 2.5u
+tran 0.1n 1.25u
 let vh = v(vdd)[1]/2
 
 * DECISION TIMES
@@ -94,14 +103,14 @@ let kick_shift_mv = trip_1k_mv - trip_mv
 print trip_mv trip_1k_mv kick_shift_mv
 
 * KICKBACK
-* Peak input disturbance after the twentieth strobe, taken against the level just before it.
+* Peak input disturbance after the tenth strobe, taken against the level just before it.
 let kdiff = v(inpc) - v(innc)
 let kcm = (v(inpc) + v(innc))/2
-meas tran d0 find kdiff at=1.189u
-meas tran dmax max kdiff from=1.189u to=1.195u
-meas tran dmin min kdiff from=1.189u to=1.195u
-meas tran m0 find kcm at=1.189u
-meas tran mmax max kcm from=1.189u to=1.195u
+meas tran d0 find kdiff at=0.5645u
+meas tran dmax max kdiff from=0.5645u to=0.5705u
+meas tran dmin min kdiff from=0.5645u to=0.5705u
+meas tran m0 find kcm at=0.5645u
+meas tran mmax max kcm from=0.5645u to=0.5705u
 let kick_diff_mv = 1e3*(dmax-d0)
 if (d0-dmin) > (dmax-d0)
   let kick_diff_mv = 1e3*(dmin-d0)

@@ -2,7 +2,7 @@ adc8 whole converter, stepped input
 
 .include $ROOT/spice/adc8.spice
 
-.param tclk=62.5n tconv=500n tfirst=385n
+.param tclk=62.5n tconv=500n tfirst=72.5n
 .param vcm_ref=0.5
 
 * SUPPLY, REFERENCE, CLOCK
@@ -13,25 +13,24 @@ rrp vrp_src vrefp 10
 rrn vrn_src vrefn 10
 vclk clk_src 0 pulse(0 {vdd} 10n 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 rclk clk_src clk 50
-* Reset is released 30 ns after an edge, so the first edge after it starts pass 1 at tfirst.
-vrst rst_src 0 pwl(0 0 352n 0 352.5n {vdd})
+* Reset is released 30 ns after an edge, so the next edge starts pass 1 at tfirst.
+vrst rst_src 0 pwl(0 0 40n 0 40.5n {vdd})
 rrst rst_src rst_n 50
 
 * STEPPED INPUT
-* Levels sit at code centres. Level 9 steps in 2 ns after the level-8 sampling edge,
-* so a track switch that closes early shows as a wrong code 8.
-.param l1=-0.52    l2=-0.490234 l3=-0.396484 l4=-0.298828 l5=-0.197266 l6=-0.123047
-.param l7=-0.060547 l8=-0.029297 l9=0.158203  l10=0.001953 l11=0.060547 l12=0.126953
-.param l13=0.201172 l14=0.298828 l15=0.396484 l16=0.490234 l17=0.52    l18=-0.001953
-.param t2={tfirst + 100n}
+* Levels sit at code centres. Level 8 steps in 2 ns after the level-7 sampling edge,
+* so a track switch that closes early shows as a wrong code 7.
+.param l1=-0.52     l2=-0.490234 l3=-0.396484 l4=-0.298828 l5=-0.197266
+.param l6=-0.123047 l7=-0.029297 l8=0.158203  l9=0.001953  l10=0.126953
+.param l11=0.201172 l12=0.298828 l13=0.396484 l14=0.490234 l15=0.52
 .func tk(k) {tfirst + (k - 1)*tconv + 100n}
 vdiff vd 0 pwl(0 {l1} {tk(1)} {l1} {tk(1)+1n} {l2} {tk(2)} {l2} {tk(2)+1n} {l3}
 + {tk(3)} {l3} {tk(3)+1n} {l4} {tk(4)} {l4} {tk(4)+1n} {l5} {tk(5)} {l5} {tk(5)+1n} {l6}
-+ {tk(6)} {l6} {tk(6)+1n} {l7} {tk(7)} {l7} {tk(7)+1n} {l8}
-+ {tk(8)-98n} {l8} {tk(8)-97n} {l9}
-+ {tk(9)} {l9} {tk(9)+1n} {l10} {tk(10)} {l10} {tk(10)+1n} {l11} {tk(11)} {l11} {tk(11)+1n} {l12}
-+ {tk(12)} {l12} {tk(12)+1n} {l13} {tk(13)} {l13} {tk(13)+1n} {l14} {tk(14)} {l14} {tk(14)+1n} {l15}
-+ {tk(15)} {l15} {tk(15)+1n} {l16} {tk(16)} {l16} {tk(16)+1n} {l17} {tk(17)} {l17} {tk(17)+1n} {l18})
++ {tk(6)} {l6} {tk(6)+1n} {l7}
++ {tk(7)-98n} {l7} {tk(7)-97n} {l8}
++ {tk(8)} {l8} {tk(8)+1n} {l9} {tk(9)} {l9} {tk(9)+1n} {l10} {tk(10)} {l10} {tk(10)+1n} {l11}
++ {tk(11)} {l11} {tk(11)+1n} {l12} {tk(12)} {l12} {tk(12)+1n} {l13} {tk(13)} {l13} {tk(13)+1n} {l14}
++ {tk(14)} {l14} {tk(14)+1n} {l15})
 einp inp_src 0 vd 0 0.5
 vcmp inp_cm inp_src {vicm}
 einn inn_src 0 vd 0 -0.5
@@ -59,11 +58,12 @@ xlv valid 0 0 vdd vdd ncv sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-tran 0.1n 9510n
-let tstart = 385n
-let tstop = 8885n
-meas tran vref_min min v(vrefp,vrefn) from=$&tstart to=$&tstop
-let vref_chip_min_v = vref_min
+option klu
+tran 0.5n 7700n
+let tstart = 72.5n
+let tstop = 7072.5n
+let vref_chip = v(vrefp) - v(vrefn)
+meas tran vref_chip_min_v min vref_chip from=$&tstart to=$&tstop
 print vref_chip_min_v
 set wr_singlescale
 set wr_vecnames

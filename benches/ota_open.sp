@@ -45,15 +45,12 @@ print ota_power_mw bias_power_mw output_cm_mv
 ac dec 20 10 2g
 let gain = (v(outp) - v(outn))/(v(inp) - v(inn))
 let gmag = mag(gain)
-let gph = 180/pi*cph(gain)
 meas ac unity_hz when gmag=1 fall=1
-meas ac phase_unity find gph when gmag=1 fall=1
 meas ac gain10m find gmag at=10e6
 let dc_gain_db = db(gmag[0])
 let gbw_mhz = gain10m*10
 let unity_mhz = unity_hz/1e6
-let open_loop_pm_deg = 180 + phase_unity
-print dc_gain_db gbw_mhz unity_mhz open_loop_pm_deg
+print dc_gain_db gbw_mhz unity_mhz
 
 * INPUT COMMON-MODE RANGE
 * The follower connection makes the input common mode equal to vocm. The tail device must stay

@@ -32,17 +32,17 @@ rthn thn_src thn 1.5k
 * Pair B leaves the bus at told. Pass 1 runs until the edge: ota in reset, pair A on the bus. At
 * the edge the bottom plates open, the top plates 0.5 ns later, the bus source and reset go at
 * 4.5 ns and pair A amplifies from 5.5 ns while pair B samples the output.
-.param tb={edge} tt={edge + 0.5n} tr={edge + 4.5n} ta={edge + 5.5n} e=0.1n
-vsrc_a_bot src_a_bot 0 pwl(0 {vdd} {tb} {vdd} {tb + e} 0)
-vsrc_a_top src_a_top 0 pwl(0 {vdd} {tt} {vdd} {tt + e} 0)
-vsrc_s_th src_s_th 0 pwl(0 {vdd} {tr} {vdd} {tr + e} 0)
-vsrc_rst src_rst 0 pwl(0 {vdd} {tr} {vdd} {tr + e} 0)
-vsrc_a_amp src_a_amp 0 pwl(0 0 {ta} 0 {ta + e} {vdd})
-vsrc_a_rp src_a_rp 0 pwl(0 0 {ta} 0 {ta + e} {dplus*vdd})
-vsrc_a_rz src_a_rz 0 pwl(0 0 {ta} 0 {ta + e} {dzero*vdd})
-vsrc_b_top src_b_top 0 pwl(0 {vdd} {told + 0.5n} {vdd} {told + 0.5n + e} 0 {ta} 0 {ta + e} {vdd})
-vsrc_b_bot src_b_bot 0 pwl(0 {vdd} {told} {vdd} {told + e} 0 {ta} 0 {ta + e} {vdd})
-vsrc_s_ota src_s_ota 0 pwl(0 0 {ta} 0 {ta + e} {vdd})
+.param tbot={edge} ttop={edge + 0.5n} trel={edge + 4.5n} tamp={edge + 5.5n} rise=0.1n
+vsrc_a_bot src_a_bot 0 pwl(0 {vdd} {tbot} {vdd} {tbot + rise} 0)
+vsrc_a_top src_a_top 0 pwl(0 {vdd} {ttop} {vdd} {ttop + rise} 0)
+vsrc_s_th src_s_th 0 pwl(0 {vdd} {trel} {vdd} {trel + rise} 0)
+vsrc_rst src_rst 0 pwl(0 {vdd} {trel} {vdd} {trel + rise} 0)
+vsrc_a_amp src_a_amp 0 pwl(0 0 {tamp} 0 {tamp + rise} {vdd})
+vsrc_a_rp src_a_rp 0 pwl(0 0 {tamp} 0 {tamp + rise} {dplus*vdd})
+vsrc_a_rz src_a_rz 0 pwl(0 0 {tamp} 0 {tamp + rise} {dzero*vdd})
+vsrc_b_top src_b_top 0 pwl(0 {vdd} {told + 0.5n} {vdd} {told + 0.5n + rise} 0 {tamp} 0 {tamp + rise} {vdd})
+vsrc_b_bot src_b_bot 0 pwl(0 {vdd} {told} {vdd} {told + rise} 0 {tamp} 0 {tamp + rise} {vdd})
+vsrc_s_ota src_s_ota 0 pwl(0 0 {tamp} 0 {tamp + rise} {vdd})
 vsrc_idle idle 0 0
 
 * CMFB CLOCKS
@@ -90,12 +90,12 @@ foreach case 1 2
     alterparam vin = 0.49
     alterparam dplus = 1
     alterparam dzero = 0
-    let decision = 1
+    set decision = 1
   else
     alterparam vin = 0.245
     alterparam dplus = 0
     alterparam dzero = 1
-    let decision = 0
+    set decision = 0
   end
   reset
   tran 10p 565n 0 50p
@@ -112,7 +112,7 @@ foreach case 1 2
   let late = vecmax(band*early*time)
   let settle_ns = (late - t_close)*1e9
   meas tran held find v(thp_src) at=t_end
-  let ideal = 2*(2*held - 1) - decision*(vref_chip - vref_low)
+  let ideal = 2*(2*held - 1) - $decision*(vref_chip - vref_low)
   let final_mv = final*1e3
   let error_mv = (final - ideal)*1e3
   echo "time_ns_case$case = $&settle_ns"

@@ -68,8 +68,13 @@ let unit = abs(i(vinrep))
 if unit[length(unit) - 1] < 5u
   let time_us = 1000
 end
+* Where the bias comes up during the ramp
+let unit_final = unit[length(unit) - 1]
+let unit_up = 0.95*unit_final
+meas tran bias_up when unit=unit_up rise=1
+let bias_up_us = bias_up*1e6
 let output_cm_mv = ((v(outp)[length(unit) - 1] + v(outn)[length(unit) - 1])/2 - 0.5)*1e3
-print time_us output_cm_mv
+print time_us bias_up_us output_cm_mv
 .endc
 
 .end

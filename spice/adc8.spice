@@ -1,5 +1,7 @@
 * adc8 macro: analog core and the sequencer and correction logic
 
+.include $ROOT/spice/core.spice
+
 .subckt adc8 vdd vss inp inn vrefp vrefn clk rst_n trim0 trim1 trim2 trim3 trim4
 + code0 code1 code2 code3 code4 code5 code6 code7 valid
 

@@ -1,5 +1,7 @@
 * adc8 analog core: every analog block and the phases cells
 
+.include $ROOT/spice/residue.spice
+
 .subckt core vdd vss inp inn vrefp vrefn clk rst_n trim0 trim1 trim2 trim3 trim4
 + pass1 parity last dhi dlo
 

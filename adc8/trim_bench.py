@@ -1,0 +1,149 @@
+"""Trim bench: the tester search at 27 C and 1.8 V, then the offset at the corner.
+
+Every run is the whole converter in transistors, comparators and logic included, with a
+zero input. The offset of the whole conversion is formed from the held input and the first
+two residues at their pass weights, so the front end and the residue stage count as they
+do over eight passes and not as they do in one residue.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from adc8 import measure, trim
+
+TESTER_TEMP = 27.0
+TESTER_VDD = 1.8
+PERIOD = 62.5e-9
+FIRST_SAMPLE = 72.5e-9
+STOP = FIRST_SAMPLE + 3 * PERIOD + 2e-9
+READ_BEFORE_EDGE = 0.5e-9
+COLUMNS = ["time", "v(clk)", "v(xadc.dhi)", "v(xadc.dlo)", "bus", "residue", "v(vd)", "v(vdd)"]
+
+# the start-up settings that every sky130 run here uses
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+DECK = """trim run, code {code:+d}, {temp:g} C, {vdd:g} V
+.include {header}
+.include {netlist}
+{top}
+.temp {temp}
+.param vdd={vdd}
+.param vcm_ref=0.5
+
+vsup vdd 0 {{vdd}}
+vrp vrp_src 0 {{vcm_ref + vref/2}}
+vrn vrn_src 0 {{vcm_ref - vref/2}}
+rrp vrp_src vrefp 10
+rrn vrn_src vrefn 10
+vclk clk_src 0 pulse(0 {{vdd}} 10n 0.5n 0.5n 30.75n 62.5n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 40n 0 40.5n {{vdd}})
+rrst rst_src rst_n 50
+vd vd 0 0
+einp inp_src 0 vd 0 0.5
+vcmp inp_cm inp_src {{vicm}}
+einn inn_src 0 vd 0 -0.5
+vcmn inn_cm inn_src {{vicm}}
+rinp inp_cm inp 1k
+rinn inn_cm inn 1k
+{trim_sources}
+xadc vdd 0 inp inn vrefp vrefn clk rst_n trim0 trim1 trim2 trim3 trim4
++ code0 code1 code2 code3 code4 code5 code6 code7 valid adc8
+xlv valid 0 0 vdd vdd ncv sky130_fd_sc_hd__inv_1
+.save v(clk) v(xadc.dhi) v(xadc.dlo) v(xadc.xcore.sbp) v(xadc.xcore.sbn) v(xadc.xcore.outp) v(xadc.xcore.outn) v(vd) v(vdd)
+
+.control
+set num_threads=1
+option klu
+tran 0.5n {stop}
+let bus = v(xadc.xcore.sbp) - v(xadc.xcore.sbn)
+let residue = v(xadc.xcore.outp) - v(xadc.xcore.outn)
+set wr_singlescale
+set wr_vecnames
+wrdata trim.dat v(clk) v(xadc.dhi) v(xadc.dlo) bus residue v(vd) v(vdd)
+.endc
+.end
+"""
+
+
+def offset_from_run(path):
+    """Offset of the first conversion in a run's data, in LSB, with its held value and residues."""
+    table = measure.read_table(path, COLUMNS)
+    time = table["time"]
+    level = float(np.median(table["v(vdd)"])) / 2
+    edges = measure.crossings(time, table["v(clk)"], level)
+    first = int(np.argmin(np.abs(edges - FIRST_SAMPLE)))
+    if abs(edges[first] - FIRST_SAMPLE) > PERIOD / 4 or first + 3 >= len(edges):
+        raise ValueError(f"{path}: the conversion's clock edges are missing")
+
+    def read(name, edge):
+        return float(np.interp(edges[edge] - READ_BEFORE_EDGE, time, table[name]))
+
+    # d1 and d2 sit in the phases register at the edges that start passes 3 and 4
+    for edge in (first + 2, first + 3):
+        if read("v(xadc.dhi)", edge) > level or read("v(xadc.dlo)", edge) > level:
+            raise ValueError(f"{path}: a decision fired on a zero input")
+    held = read("bus", first + 1)
+    residues = (read("residue", first + 2), read("residue", first + 3))
+    vin = float(np.interp(edges[first], time, table["v(vd)"]))
+    return measure.residue_offset_lsb(held, *residues, vin), held, residues
+
+
+class Runner:
+    def __init__(self, root, folder):
+        self.root = Path(root)
+        self.folder = Path(folder)
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        top = (self.root / "spice" / "adc8.spice").read_text()
+        self.top = top.replace("$ROOT", str(self.root))
+
+    def offset(self, code, temp, vdd):
+        name = f"code{code:+d}_{temp:g}C_{vdd:g}V"
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        trim_sources = "\n".join(
+            f"vtrim{bit} trim{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(trim.pins(code)))
+        deck = DECK.format(code=code, temp=temp, vdd=vdd, header=self.header, netlist=self.netlist,
+                           top=self.top, trim_sources=trim_sources, stop=f"{STOP * 1e9:.1f}n")
+        (folder / "run.sp").write_text(deck)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        env = dict(os.environ, ROOT=str(self.root), SPICE_USERINIT_DIR=str(folder))
+        log = folder / "run.log"
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, env=env)
+        text = log.read_text(errors="replace")
+        if result.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
+            raise RuntimeError(f"ngspice failed in {folder}")
+        value, held, residues = offset_from_run(folder / "trim.dat")
+        print(f"run {name}: offset {value:+.3f} LSB, held {held * 1e3:+.3f} mV, "
+              f"r1 {residues[0] * 1e3:+.3f} mV, r2 {residues[1] * 1e3:+.3f} mV")
+        return value
+
+
+def main():
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    corner_vdd = float(os.environ["SIGNOFF_VDD"])
+    runner = Runner(Path.cwd(), os.environ["SIGNOFF_DIR"])
+
+    code, measured = trim.search(lambda c: runner.offset(c, TESTER_TEMP, TESTER_VDD))
+    print(f"tester search: code {code:+d}")
+
+    at_tester = (corner_temp, corner_vdd) == (TESTER_TEMP, TESTER_VDD)
+    if at_tester and code in measured:
+        offset = measured[code]
+    else:
+        offset = runner.offset(code, corner_temp, corner_vdd)
+    untrimmed = measured[0] if at_tester else runner.offset(0, corner_temp, corner_vdd)
+
+    print(f"offset_lsb = {offset:.4f}")
+    print(f"untrimmed_lsb = {untrimmed:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
