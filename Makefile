@@ -4,9 +4,16 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS  := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 PYTHON    ?= python3
 
-.PHONY: all netlist rtl convert test signoff clean
+.PHONY: all deps netlist rtl convert test signoff clean
 
 all: netlist rtl
+
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # LEAF CELLS
 netlist: $(NETLISTS)
@@ -25,13 +32,14 @@ build/rtl/adc8_logic.vvp: rtl/adc8_sequencer.sv rtl/adc8_correction.sv rtl/adc8_
 	iverilog -g2012 -o $@ -s adc8_logic $^
 
 # CONVERTER AT TYPICAL
-convert: all
+convert: all deps
 	signoff sim signoff/adc8.toml convert --corner tt
+	@grep -h '^sample' build/signoff/adc8.sim.convert/spec/convert/tt/run.log
 
-test: all
+test: all deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all deps
 	signoff run signoff/adc8.toml
 
 clean:

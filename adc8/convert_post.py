@@ -7,7 +7,7 @@ import numpy as np
 from adc8 import measure
 
 COLUMNS = ["time", "v(clk)", "v(valid)"] + [f"v(code{bit})" for bit in range(8)] + [
-    "v(vd)", "v(vdd)", "v(vrp_src)", "v(vrn_src)", "i(vsup)", "i(vrp)", "i(vrn)"]
+    "v(vd)", "v(vdd)", "v(vrp_src)", "v(vrn_src)", "i(vsup)", "i(vrp)", "i(vrn)", "v(vrefp)", "v(vrefn)"]
 
 
 def main(argv=None):
@@ -34,7 +34,13 @@ def main(argv=None):
         [(table["v(vdd)"], table["i(vsup)"]), (table["v(vrp_src)"], table["i(vrp)"]),
          (table["v(vrn_src)"], table["i(vrn)"])],
         *args.window)
+    # the on-chip reference as the pairs see it, at the end of every pass of the window
+    edges = measure.crossings(table["time"], table["v(clk)"], supply / 2)
+    ends = edges[(edges > args.window[0]) & (edges <= args.window[1])] - 0.5e-9
+    reference = np.interp(ends, table["time"], table["v(vrefp)"] - table["v(vrefn)"])
+
     print(f"code_error_lsb = {abs(measure.worst(errors)):g}")
+    print(f"vref_chip_min_v = {reference.min():.5f}")
     print(f"power_mw = {power * 1e3:.4f}")
     return 0
 

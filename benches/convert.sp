@@ -60,13 +60,9 @@ xlv valid 0 0 vdd vdd ncv sky130_fd_sc_hd__inv_1
 set num_threads=1
 option klu
 tran 0.5n 7700n
-let tstart = 72.5n
-let tstop = 7072.5n
-let vref_chip = v(vrefp) - v(vrefn)
-meas tran vref_chip_min_v min vref_chip from=$&tstart to=$&tstop
-print vref_chip_min_v
 set wr_singlescale
 set wr_vecnames
-wrdata convert.dat v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vd) v(vdd) v(vrp_src) v(vrn_src) i(vsup) i(vrp) i(vrn)
+wrdata convert.dat v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vd) v(vdd) v(vrp_src) v(vrn_src) i(vsup) i(vrp) i(vrn) v(vrefp) v(vrefn)
+rusage time
 .endc
 .end

@@ -194,6 +194,7 @@ end
 let pm_dm_deg = $pm_dm_min
 let pm_cm_deg = $pm_cm_min
 print pm_dm_deg pm_cm_deg
+rusage time
 .endc
 
 .end

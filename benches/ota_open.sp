@@ -106,6 +106,7 @@ foreach celsius 27 0 100
     echo "trim_drift_pct_$celsius = $&drift_pct"
   end
 end
+rusage time
 .endc
 
 .end

@@ -28,6 +28,7 @@ tran 50p 260n
 let half = 0.5*v(vdd)[0]
 meas tran t_e2 when v(clk)=$&half rise=3
 meas tran t_strobe when v(strobe)=$&half rise=3
+meas tran t_strobe_end when v(strobe)=$&half fall=3
 meas tran t_sth_off when v(s_th)=$&half fall=1
 meas tran t_track_on when v(track)=$&half rise=1
 meas tran t_e1 when v(clk)=$&half rise=2
@@ -37,6 +38,7 @@ meas tran t_atop_off when v(a_top)=$&half fall=1
 meas tran t_aamp_on when v(a_amp)=$&half rise=2
 meas tran t_arp_on when v(a_rp)=$&half rise=1
 let strobe_ns = (t_strobe - t_e2)*1e9
+let strobe_end_ns = (t_strobe_end - t_e2)*1e9
 let hold_edge_ns = (t_track_off - t_e1)*1e9
 let bottom_ns = (t_abot_off - t_e2)*1e9
 let top_ns = (t_atop_off - t_e2)*1e9
@@ -44,6 +46,7 @@ let release_ns = (t_sth_off - t_e2)*1e9
 let close_ns = (t_aamp_on - t_e2)*1e9
 let reference_ns = (t_arp_on - t_e2)*1e9
 let track_after_bus_ns = (t_track_on - t_sth_off)*1e9
-print strobe_ns hold_edge_ns bottom_ns top_ns release_ns close_ns reference_ns track_after_bus_ns
+print strobe_ns strobe_end_ns hold_edge_ns bottom_ns top_ns release_ns close_ns reference_ns track_after_bus_ns
+rusage time
 .endc
 .end

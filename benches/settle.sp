@@ -124,6 +124,7 @@ foreach case 1 2
 end
 let time_ns = $worst
 print time_ns
+rusage time
 .endc
 
 .end

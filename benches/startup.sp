@@ -75,6 +75,7 @@ meas tran bias_up when unit=unit_up rise=1
 let bias_up_us = bias_up*1e6
 let output_cm_mv = ((v(outp)[length(unit) - 1] + v(outn)[length(unit) - 1])/2 - 0.5)*1e3
 print time_us bias_up_us output_cm_mv
+rusage time
 .endc
 
 .end
