@@ -181,8 +181,11 @@ def residue_offset_lsb(held, first, second, vin):
     reaches the input divided by 2^k.
     """
     values = (held, first, second, vin)
-    if not all(math.isfinite(v) for v in values) or max(abs(v) for v in values) > VREF / 4:
-        raise ValueError(f"residues {values} are not those of a near-zero input with d = 0")
+    if not all(math.isfinite(v) for v in values):
+        raise ValueError(f"residues {values} are not all numbers")
+    # d1 and d2 are decided on held and r1, so only those two must lie between the thresholds
+    if max(abs(held), abs(first), abs(vin)) > VREF / 4 or abs(second) > VREF:
+        raise ValueError(f"residues {values} are not those of a near-zero input with d1 = d2 = 0")
     error_a = first - 2 * held
     error_b = second - 2 * first
     carried = sum((error_a if k % 2 else error_b) / 2**k for k in range(1, PASSES))

@@ -31,3 +31,50 @@ def search(measure):
     step = step_plus if toward_plus else step_minus
     code = round(-zero / step)
     return max(-STEPS, min(STEPS, code)), measured
+
+
+# TESTER
+# A DC staircase around zero, in LSB, with this many conversions a level, finds the 127 to
+# 128 transition to a small fraction of an LSB through the converter's own noise. It spans
+# the untrimmed reach and both ends of the trim, 2064 conversions or about 1 ms a code.
+STAIRCASE_LSB = [step / 4 for step in range(-64, 65)]
+CONVERSIONS = 16
+MID_CODE = 128
+
+
+def transition_offset_lsb(levels_lsb, codes):
+    """Converter offset from the codes of a DC staircase, in LSB.
+
+    levels_lsb are the applied inputs and codes[i] the codes taken at levels_lsb[i]. The
+    offset is the input that the 127 to 128 transition lies below zero, taken where half
+    of the codes at a level reach 128.
+    """
+    levels = [float(level) for level in levels_lsb]
+    if len(levels) != len(codes) or len(levels) < 2 or any(b <= a for a, b in zip(levels, levels[1:])):
+        raise ValueError("levels must rise and match the code lists one for one")
+    share = []
+    for batch in codes:
+        batch = list(batch)
+        if not batch or any(not 0 <= code <= 255 for code in batch):
+            raise ValueError(f"codes {batch} are empty or out of range")
+        share.append(sum(code >= MID_CODE for code in batch) / len(batch))
+    for index in range(len(share) - 1):
+        low, high = share[index], share[index + 1]
+        if low < 0.5 <= high:
+            crossing = levels[index] + (0.5 - low) * (levels[index + 1] - levels[index]) / (high - low)
+            return -crossing
+    raise ValueError("the 127 to 128 transition is not inside the staircase")
+
+
+def tester_trim(convert):
+    """The tester procedure at 27 C and 1.8 V: search, then check the chosen code.
+
+    convert(code, level_lsb, count) applies trim code and a DC input and returns count codes.
+    Returns (code, offset at that code, {searched code: offset}).
+    """
+    def offset(code):
+        return transition_offset_lsb(STAIRCASE_LSB, [convert(code, level, CONVERSIONS) for level in STAIRCASE_LSB])
+
+    code, measured = search(offset)
+    final = measured[code] if code in measured else offset(code)
+    return code, final, measured

@@ -37,7 +37,7 @@ xf4 clk lon vdd 0 0 vdd vdd q4 sky130_fd_sc_hd__dfrtp_1
 * TRIP POINT AND KICKBACK
 * The input ramps by 0.5 mV a strobe across the upper threshold, from a stiff source and through 1 kohm.
 * Both comparators share the taps and the inputs, as on the sample bus.
-vramp ramp 0 pwl(0 -4m 1.25u 6m)
+vramp ramp 0 pwl(0 -5m 1.25u 5m)
 brp rp 0 v={0.5+th/2}+v(ramp)/2
 brn rn 0 v={0.5-th/2}-v(ramp)/2
 rsp rp inpb 10

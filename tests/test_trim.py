@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from adc8 import measure, trim
@@ -132,4 +133,48 @@ def test_residue_offset_refuses_large_or_garbled_values():
     with pytest.raises(ValueError):
         measure.residue_offset_lsb(0.2, 0.0, 0.0, 0.0)
     with pytest.raises(ValueError):
+        measure.residue_offset_lsb(0.0, 0.13, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        measure.residue_offset_lsb(0.0, 0.0, 0.6, 0.0)
+    assert measure.residue_offset_lsb(0.01, 0.06, 0.2, 0.0) > 0
+    with pytest.raises(ValueError):
         measure.residue_offset_lsb(float("nan"), 0.0, 0.0, 0.0)
+
+
+# TESTER PROCEDURE
+def noisy_converter(offset_lsb, step_lsb, noise_lsb, seed=7):
+    """Ideal 8-bit converter with an offset, a trim that moves it, and input noise."""
+    rng = np.random.default_rng(seed)
+
+    def convert(code, level_lsb, count):
+        volts = (level_lsb + offset_lsb + step_lsb * code + noise_lsb * rng.standard_normal(count)) * LSB
+        return list(measure.ideal_code(volts))
+    return convert
+
+
+@pytest.mark.parametrize("offset_lsb", [-2.6, -0.3, 0.0, 1.1, 3.4])
+def test_transition_offset_reads_a_known_offset(offset_lsb):
+    convert = noisy_converter(offset_lsb, 0.4, 0.3)
+    codes = [convert(0, level, 64) for level in trim.STAIRCASE_LSB]
+    assert trim.transition_offset_lsb(trim.STAIRCASE_LSB, codes) == pytest.approx(offset_lsb, abs=0.08)
+
+
+def test_transition_offset_fails_without_a_transition_or_with_garbled_codes():
+    levels = [0.0, 1.0, 2.0]
+    with pytest.raises(ValueError):
+        trim.transition_offset_lsb(levels, [[200], [200], [201]])
+    with pytest.raises(ValueError):
+        trim.transition_offset_lsb(levels, [[127], [128]])
+    with pytest.raises(ValueError):
+        trim.transition_offset_lsb(levels, [[127], [], [128]])
+    with pytest.raises(ValueError):
+        trim.transition_offset_lsb([1.0, 0.0, 2.0], [[127], [127], [128]])
+
+
+@pytest.mark.parametrize("offset_lsb, step_lsb", [(-5.1, 0.4), (-1.7, 0.4), (0.2, 0.4), (2.3, -0.4), (5.6, 0.4),
+                                                  (4.0, -0.38)])
+def test_tester_trim_converges_from_either_sign(offset_lsb, step_lsb):
+    code, final, measured = trim.tester_trim(noisy_converter(offset_lsb, step_lsb, 0.2))
+    assert abs(offset_lsb + step_lsb * code) <= abs(step_lsb) / 2 + 0.05
+    assert abs(final) <= abs(step_lsb) / 2 + 0.1
+    assert measured[0] == pytest.approx(offset_lsb, abs=0.1)

@@ -14,10 +14,10 @@ C {devices/ipin.sym} -700 -280 0 0 {name=p7 lab=clk}
 C {devices/opin.sym} -700 -260 0 0 {name=p8 lab=outp}
 C {devices/opin.sym} -700 -240 0 0 {name=p9 lab=outn}
 T {PREAMPLIFIER BIAS} -500 -480 0 0 0.4 0.4 {}
-T {Set by a poly resistor, so the load drop (bias times load resistance) holds over process and temperature.} -500 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -500 -380 0 0 {name=MB
-L=2
-W=2
+T {Set by a poly resistor, so the drop across the loads tracks over process and temperature.} -500 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -380 0 0 {name=MB
+L=12
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -26,14 +26,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -480 -350 0 1 {name=l1 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} -520 -380 0 0 {name=l2 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} -480 -410 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -480 -380 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {diode, about 2 uA} -440 -405 0 0 0.2 0.2 {}
+T {diode, about 2 uA, long for tail matching} -440 -405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -480 -250 0 0 {name=RB W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -480 -280 0 0 {name=l5 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} -480 -220 0 0 {name=l6 sig_type=std_logic lab=vss}
@@ -41,10 +41,11 @@ C {devices/lab_pin.sym} -500 -250 0 0 {name=l7 sig_type=std_logic lab=vss}
 T {400 kohm} -440 -260 0 0 0.2 0.2 {}
 T {PREAMPLIFIER} -100 -480 0 0 0.4 0.4 {}
 T {The signal and threshold pairs sum into the loads, so pa - pb follows (inp - inn) - (thp - thn).} -100 -450 0 0 0.2 0.2 {}
-T {The pairs never leave saturation, so the bus sees almost no kick from the latch.} -100 -435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -380 0 0 {name=MT1
-L=2
-W=4
+T {The pairs never leave saturation, so the bus sees almost no kick from the latch. The pairs must stay linear} -100 -435 0 0 0.2 0.2 {}
+T {over the 125 mV threshold, so they run in strong inversion and the gain is only about 1.6.} -100 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -380 0 0 {name=MT1
+L=12
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -53,17 +54,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -80 -350 0 1 {name=l8 sig_type=std_logic lab=sig_tail}
 C {devices/lab_pin.sym} -120 -380 0 0 {name=l9 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} -80 -410 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -80 -380 0 1 {name=l11 sig_type=std_logic lab=vdd}
-T {twice the bias current} -40 -405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -380 0 0 {name=MT2
-L=2
-W=4
+T {equal to MB, 64 um2 because tail mismatch tilts the threshold} -40 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -380 0 0 {name=MT2
+L=12
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -72,7 +73,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 -350 0 1 {name=l12 sig_type=std_logic lab=th_tail}
@@ -81,8 +82,8 @@ C {devices/lab_pin.sym} 320 -410 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 -380 0 1 {name=l15 sig_type=std_logic lab=vdd}
 T {matched to MT1} 360 -405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -260 0 0 {name=M1
-L=1.5
-W=10
+L=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -98,10 +99,10 @@ C {devices/lab_pin.sym} -80 -230 0 1 {name=l16 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} -120 -260 0 0 {name=l17 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} -80 -290 0 1 {name=l18 sig_type=std_logic lab=sig_tail}
 C {devices/lab_pin.sym} -80 -260 0 1 {name=l19 sig_type=std_logic lab=vdd}
-T {area sets the offset} -40 -285 0 0 0.2 0.2 {}
+T {16 um2, sets most of the offset} -40 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -260 0 0 {name=M2
-L=1.5
-W=10
+L=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -119,8 +120,8 @@ C {devices/lab_pin.sym} 120 -290 0 1 {name=l22 sig_type=std_logic lab=sig_tail}
 C {devices/lab_pin.sym} 120 -260 0 1 {name=l23 sig_type=std_logic lab=vdd}
 T {matched to M1} 160 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -260 0 0 {name=M3
-L=1.5
-W=10
+L=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -138,8 +139,8 @@ C {devices/lab_pin.sym} 320 -290 0 1 {name=l26 sig_type=std_logic lab=th_tail}
 C {devices/lab_pin.sym} 320 -260 0 1 {name=l27 sig_type=std_logic lab=vdd}
 T {equal to the signal pair} 360 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -260 0 0 {name=M4
-L=1.5
-W=10
+L=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -156,12 +157,12 @@ C {devices/lab_pin.sym} 480 -260 0 0 {name=l29 sig_type=std_logic lab=thn}
 C {devices/lab_pin.sym} 520 -290 0 1 {name=l30 sig_type=std_logic lab=th_tail}
 C {devices/lab_pin.sym} 520 -260 0 1 {name=l31 sig_type=std_logic lab=vdd}
 T {matched to M3} 560 -285 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -140 0 0 {name=RLA W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -140 0 0 {name=RLA W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l32 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 0 -110 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 -140 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {100 kohm, gain near 5} 40 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -140 0 0 {name=RLB W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+T {200 kohm, about 0.4 V drop} 40 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -140 0 0 {name=RLB W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -170 0 0 {name=l35 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 300 -110 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 -140 0 0 {name=l37 sig_type=std_logic lab=vss}
@@ -175,7 +176,7 @@ T {LATCH} -100 -40 0 0 0.4 0.4 {}
 T {xp collects the pb side, so latp wins when pa is above pb.} -100 -15 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 60 0 0 {name=MT3
 L=0.5
-W=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -191,10 +192,10 @@ C {devices/lab_pin.sym} -80 90 0 1 {name=l40 sig_type=std_logic lab=latch_tail}
 C {devices/lab_pin.sym} -120 60 0 0 {name=l41 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} -80 30 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -80 60 0 1 {name=l43 sig_type=std_logic lab=vdd}
-T {clocked tail} -40 35 0 0 0.2 0.2 {}
+T {sets the regeneration start} -40 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 60 0 0 {name=M5
 L=1
-W=4
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -210,10 +211,10 @@ C {devices/lab_pin.sym} 120 90 0 1 {name=l44 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 80 60 0 0 {name=l45 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l46 sig_type=std_logic lab=latch_tail}
 C {devices/lab_pin.sym} 120 60 0 1 {name=l47 sig_type=std_logic lab=vdd}
-T {latch offset is divided by the preamplifier gain} 160 35 0 0 0.2 0.2 {}
+T {6 um2, offset divided by the preamplifier gain} 160 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 60 0 0 {name=M6
 L=1
-W=4
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
