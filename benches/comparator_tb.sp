@@ -1,6 +1,9 @@
 Comparator decision time, trip point and kickback
 .option num_threads=1
 
+* A 1 mV decision is lost at the default reltol, so tighten it.
+.option reltol=1e-4
+
 * SUPPLY, REFERENCE AND STROBE
 vdd vdd 0 {vdd}
 vcmp vddc 0 {vdd}
@@ -9,26 +12,25 @@ vrn vrefn 0 {0.5-vref/2}
 rrp vrefp refp 10
 rrn vrefn refn 10
 xlad1 refp refn t3a t4a t5a ladder
-xlad2 refp refn t3d t4d t5d ladder
-xlad3 refp refn t3b t4b t5b ladder
-xlad4 refp refn t3c t4c t5c ladder
-vclk clkin 0 pulse(0 {vdd} 2n 0.2n 0.2n 31n 62.5n)
+xlad2 refp refn t3b t4b t5b ladder
+xlad3 refp refn t3c t4c t5c ladder
+vclk clkin 0 pulse(0 {vdd} 2n 0.2n 0.2n 5n 62.5n)
 xbuf clkin 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 
 * DECISION TIME
 * One mV past either threshold, stepped between strobes so that every decision flips a latch.
-* Each comparator has its own ladder here, so that the other one's kick on the taps does not move its threshold.
+* The input moves 4.5 ns after each strobe, while the strobe is still high, as the sample bus does.
 .param od=1m th={vref/4}
-vdp dp 0 pwl(0 {0.5+(th-od)/2} 40n {0.5+(th-od)/2} 41n {0.5+(th+od)/2} 102.5n {0.5+(th+od)/2}
-+ 103.5n {0.5+(th-od)/2} 165n {0.5+(th-od)/2} 166n {0.5-(th+od)/2} 227.5n {0.5-(th+od)/2}
-+ 228.5n {0.5-(th-od)/2} 290n {0.5-(th-od)/2} 291n {0.5-(th+od)/2})
-vdn dn 0 pwl(0 {0.5-(th-od)/2} 40n {0.5-(th-od)/2} 41n {0.5-(th+od)/2} 102.5n {0.5-(th+od)/2}
-+ 103.5n {0.5-(th-od)/2} 165n {0.5-(th-od)/2} 166n {0.5+(th+od)/2} 227.5n {0.5+(th+od)/2}
-+ 228.5n {0.5+(th-od)/2} 290n {0.5+(th-od)/2} 291n {0.5+(th+od)/2})
+vdp dp 0 pwl(0 {0.5+(th-od)/2} 6.5n {0.5+(th-od)/2} 7.5n {0.5+(th+od)/2} 69n {0.5+(th+od)/2}
++ 70n {0.5+(th-od)/2} 131.5n {0.5+(th-od)/2} 132.5n {0.5-(th+od)/2} 194n {0.5-(th+od)/2}
++ 195n {0.5-(th-od)/2} 256.5n {0.5-(th-od)/2} 257.5n {0.5-(th+od)/2})
+vdn dn 0 pwl(0 {0.5-(th-od)/2} 6.5n {0.5-(th-od)/2} 7.5n {0.5-(th+od)/2} 69n {0.5-(th+od)/2}
++ 70n {0.5-(th-od)/2} 131.5n {0.5-(th-od)/2} 132.5n {0.5+(th+od)/2} 194n {0.5+(th+od)/2}
++ 195n {0.5+(th-od)/2} 256.5n {0.5+(th-od)/2} 257.5n {0.5+(th+od)/2})
 rdp dp inpa 10
 rdn dn inna 10
 xhi vddc 0 inpa inna t5a t3a clk hip hin comparator
-xlo vddc 0 inpa inna t3d t5d clk lop lon comparator
+xlo vddc 0 inpa inna t3a t5a clk lop lon comparator
 xf1 clk hip vdd 0 0 vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
 xf2 clk hin vdd 0 0 vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
 xf3 clk lop vdd 0 0 vdd vdd q3 sky130_fd_sc_hd__dfrtp_1

@@ -42,10 +42,10 @@ T {400 kohm} -440 -260 0 0 0.2 0.2 {}
 T {PREAMPLIFIER} -100 -480 0 0 0.4 0.4 {}
 T {The signal and threshold pairs sum into the loads, so pa - pb follows (inp - inn) - (thp - thn).} -100 -450 0 0 0.2 0.2 {}
 T {The pairs never leave saturation, so the bus sees almost no kick from the latch. The pairs must stay linear} -100 -435 0 0 0.2 0.2 {}
-T {over the 125 mV threshold, so they run in strong inversion and the gain is only about 1.6.} -100 -420 0 0 0.2 0.2 {}
+T {over the 125 mV threshold, so they run in strong inversion and the gain is only about 1.7.} -100 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -380 0 0 {name=MT1
 L=12
-W=5
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -61,10 +61,10 @@ C {devices/lab_pin.sym} -80 -350 0 1 {name=l8 sig_type=std_logic lab=sig_tail}
 C {devices/lab_pin.sym} -120 -380 0 0 {name=l9 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} -80 -410 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -80 -380 0 1 {name=l11 sig_type=std_logic lab=vdd}
-T {equal to MB, 64 um2 because tail mismatch tilts the threshold} -40 -405 0 0 0.2 0.2 {}
+T {twice MB, 120 um2 because tail mismatch tilts the threshold} -40 -405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -380 0 0 {name=MT2
 L=12
-W=5
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -157,12 +157,12 @@ C {devices/lab_pin.sym} 480 -260 0 0 {name=l29 sig_type=std_logic lab=thn}
 C {devices/lab_pin.sym} 520 -290 0 1 {name=l30 sig_type=std_logic lab=th_tail}
 C {devices/lab_pin.sym} 520 -260 0 1 {name=l31 sig_type=std_logic lab=vdd}
 T {matched to M3} 560 -285 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -140 0 0 {name=RLA W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -140 0 0 {name=RLA W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l32 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 0 -110 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 -140 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {200 kohm, about 0.4 V drop} 40 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -140 0 0 {name=RLB W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+T {100 kohm, about 0.4 V drop, 5 ns with its load} 40 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -140 0 0 {name=RLB W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -170 0 0 {name=l35 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 300 -110 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 -140 0 0 {name=l37 sig_type=std_logic lab=vss}
@@ -346,6 +346,7 @@ C {devices/lab_pin.sym} 120 320 0 1 {name=l72 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 80 350 0 0 {name=l73 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 120 380 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 350 0 1 {name=l75 sig_type=std_logic lab=vss}
+T {as MR1} 160 325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 350 0 0 {name=MR3
 L=0.15
 W=0.5
@@ -364,6 +365,7 @@ C {devices/lab_pin.sym} 320 320 0 1 {name=l76 sig_type=std_logic lab=latp}
 C {devices/lab_pin.sym} 280 350 0 0 {name=l77 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 320 380 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 350 0 1 {name=l79 sig_type=std_logic lab=vss}
+T {as MR1} 360 325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 350 0 0 {name=MR4
 L=0.15
 W=0.5
@@ -382,6 +384,7 @@ C {devices/lab_pin.sym} 520 320 0 1 {name=l80 sig_type=std_logic lab=latn}
 C {devices/lab_pin.sym} 480 350 0 0 {name=l81 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 520 380 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 350 0 1 {name=l83 sig_type=std_logic lab=vss}
+T {as MR1} 560 325 0 0 0.2 0.2 {}
 T {OUTPUT LATCH} -100 430 0 0 0.4 0.4 {}
 T {Inverters isolate the latch nodes from the NAND latch, whose input load depends on its state and would} -100 455 0 0 0.2 0.2 {}
 T {otherwise favour the last decision. Both latch nodes rest low, so the NAND latch holds between strobes.} -100 470 0 0 0.2 0.2 {}
@@ -392,11 +395,14 @@ T {equal load on both latch nodes} -100 570 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} -60 640 0 0 {name=xbufn VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -100 640 0 0 {name=l86 sig_type=std_logic lab=latn}
 C {devices/lab_pin.sym} -20 640 0 1 {name=l87 sig_type=std_logic lab=setn_b}
+T {as xbufp} -100 670 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 200 540 0 0 {name=xsetp VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 140 520 0 0 {name=l88 sig_type=std_logic lab=setp_b}
 C {devices/lab_pin.sym} 140 560 0 0 {name=l89 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 260 540 0 1 {name=l90 sig_type=std_logic lab=outp}
+T {drives one flip-flop input} 160 570 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 200 640 0 0 {name=xsetn VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 140 620 0 0 {name=l91 sig_type=std_logic lab=setn_b}
 C {devices/lab_pin.sym} 140 660 0 0 {name=l92 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 260 640 0 1 {name=l93 sig_type=std_logic lab=outn}
+T {as xsetp} 160 670 0 0 0.2 0.2 {}

@@ -1,0 +1,109 @@
+Input-referred noise of the converter, estimated from .noise and sampling kT/C
+.option num_threads=1
+
+* ngspice has no periodic noise analysis and its devices are silent in transient, so this figure is an
+* estimate. Each sampling step is a separate copy of the circuit frozen in that phase: its .noise is
+* integrated over the band and referred to the input, and the sums add in power.
+
+* KLU breaks .noise.
+.option klu=0 sparse=1
+
+* SUPPLY, BIAS AND REFERENCES
+vdd vdd 0 {vdd}
+xbias vdd 0 pb nb bias
+vrp vrefp 0 {0.5+vref/2}
+vrn vrefn 0 {0.5-vref/2}
+rrp vrefp refp 10
+rrn vrefn refn 10
+xlad refp refn t3 t4 t5 ladder
+vhigh high 0 {vdd}
+vstb strobe 0 0
+
+* INPUT
+vx x 0 dc 0 ac 1
+bsp sp 0 v={vicm}+v(x)/2
+bsn sn 0 v={vicm}-v(x)/2
+rsp sp inp 1k
+rsn sn inn 1k
+
+* HOLD CAPACITORS WHILE TRACKING
+* The noise on the hold nodes at the end of tracking is the kT/C that the hold capacitors sample.
+xtrack vdd 0 inp inn trkp trkn high 0 nb track_hold
+xct1 trkp t4 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
+xct2 trkn t4 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
+
+* FOLLOWER WHILE HOLDING
+* The follower drives one capacitor pair and both comparators, as in the first pass.
+xhold vdd 0 inp inn thp thn 0 high nb track_hold
+xch1 thp t4 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
+xch2 thn t4 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
+* The hold nodes hold charge only. These inductors set them to the input level at DC and are open
+* from a few hertz up, so the held value is right and no noise is added.
+lhp inp xhold.holdp 1e12
+lhn inn xhold.holdn 1e12
+cwhp thp 0 15f
+cwhn thn 0 15f
+xhhi vdd 0 thp thn t5 t3 strobe hhi_p hhi_n comparator
+xhlo vdd 0 thp thn t3 t5 strobe hlo_p hlo_n comparator
+
+* KT/C OF ONE CAPACITOR SIDE
+* A plain resistor and a 0.5 pF kit capacitor give kT/C at the corner temperature.
+rkt ktin kt 1k
+vkt ktin 0 dc 0 ac 1
+xckt kt 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
+
+* RESIDUE STAGE IN AMPLIFY
+* Pair A amplifies with d = +1, pair B samples the bus, the ota drives the bus and both comparators
+* load it. The CMFB clocks are static with cmfb1 high. The track-and-hold output is idle at 0.5 V.
+.include $ROOT/spice/residue.spice
+vidle idle 0 0.5
+xres vdd 0 idle idle sbp sbn outp outn refp refn t4 t4 pb nb high 0
++ 0 0 0 0 0
++ 0 0 high high 0 0 high high 0 0 0 0 0 high 0 residue
+* The sum nodes hold charge only. These inductors close the loop at DC, as reset does.
+ldcp outp xres.sump 1e12
+ldcn outn xres.sumn 1e12
+cwsp sbp 0 15f
+cwsn sbn 0 15f
+xrhi vdd 0 sbp sbn t5 t3 strobe rhi_p rhi_n comparator
+xrlo vdd 0 sbp sbn t3 t5 strobe rlo_p rlo_n comparator
+
+.control
+set sqrnoise
+op
+print v(xhold.holdp) v(xhold.holdn) v(thp) v(thn) v(xres.sump) v(xres.sumn) v(outp) v(outn)
+
+* INTEGRATION BAND
+* From 1 kHz, because slower noise looks like offset to a trimmed part, to 10 GHz, far past every pole.
+* Each total is kept in a shell variable, because every analysis opens new plots.
+noise v(xtrack.holdp,xtrack.holdn) vx dec 20 1k 10g
+let total = onoise_total
+set hold_v2 = "$&total"
+
+noise v(thp,thn) vx dec 20 1k 10g
+let total = onoise_total
+set follower_v2 = "$&total"
+
+noise v(kt) vkt dec 20 1k 10g
+let total = onoise_total
+set kt_v2 = "$&total"
+
+noise v(sbp,sbn) vx dec 20 1k 10g
+let total = onoise_total
+set amplify_v2 = "$&total"
+
+* REFERRED TO THE INPUT
+* Pair sampling sees kT/C on each side. The first residue is divided by the stage gain of 2 and
+* each later one by a further 2, so the six later amplifies add 1/16 + 1/64 + ... in power.
+let lsb = 1/256
+let hold_lsb = sqrt($hold_v2)/lsb
+let follower_lsb = sqrt($follower_v2)/lsb
+let pair_lsb = sqrt(2*$kt_v2)/lsb
+let ota_first_lsb = sqrt($amplify_v2/4)/lsb
+let later_sum = 1/16 + 1/64 + 1/256 + 1/1024 + 1/4096 + 1/16384
+let ota_later_lsb = sqrt($amplify_v2*later_sum)/lsb
+let input_lsb = sqrt(hold_lsb^2 + follower_lsb^2 + pair_lsb^2 + ota_first_lsb^2 + ota_later_lsb^2)
+echo "input_lsb is an estimate from .noise and kT/C, because ngspice has no periodic noise analysis"
+print hold_lsb follower_lsb pair_lsb ota_first_lsb ota_later_lsb input_lsb
+.endc
+.end
