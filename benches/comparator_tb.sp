@@ -119,5 +119,6 @@ if (d0-dmin) > (dmax-d0)
 end
 let kick_cm_mv = 1e3*(mmax-m0)
 print kick_diff_mv kick_cm_mv
+rusage time
 .endc
 .end

@@ -66,5 +66,6 @@ meas tran cend find v(t4) at=312.5n
 let vcmi_step_mv = 1e3*(cmax - c0)
 let vcmi_left_mv = 1e3*(cend - c0)
 print vcmi_step_mv vcmi_left_mv
+rusage time
 .endc
 .end

@@ -105,5 +105,6 @@ let ota_later_lsb = sqrt($amplify_v2*later_sum)/lsb
 let input_lsb = sqrt(hold_lsb^2 + follower_lsb^2 + pair_lsb^2 + ota_first_lsb^2 + ota_later_lsb^2)
 echo "input_lsb is an estimate from .noise and kT/C, because ngspice has no periodic noise analysis"
 print hold_lsb follower_lsb pair_lsb ota_first_lsb ota_later_lsb input_lsb
+rusage time
 .endc
 .end

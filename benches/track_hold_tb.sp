@@ -119,5 +119,6 @@ print acquisition_ns
 meas tran kick max err from=1375n to=1390n
 let kick_mv = 1e3*kick
 print kick_mv
+rusage time
 .endc
 .end

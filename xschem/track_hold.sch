@@ -15,7 +15,7 @@ C {devices/ipin.sym} -700 -260 0 0 {name=p8 lab=trackb}
 C {devices/ipin.sym} -700 -240 0 0 {name=p9 lab=nb}
 T {SINK BIAS} -500 -480 0 0 0.4 0.4 {}
 T {The nb unit is copied into a wider, longer local mirror, so the sinks keep saturation with the output} -500 -450 0 0 0.2 0.2 {}
-T {at 0.23 V and their output conductance costs less than 0.1 percent of gain.} -500 -435 0 0 0.2 0.2 {}
+T {at 0.23 V and their output conductance costs about 0.15 percent of gain.} -500 -435 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 -300 0 0 {name=MU
 L=2
 W=4
