@@ -93,18 +93,9 @@ let total = onoise_total
 set amplify_v2 = "$&total"
 
 * REFERRED TO THE INPUT
-* Pair sampling sees kT/C on each side. The first residue is divided by the stage gain of 2 and
-* each later one by a further 2, so the six later amplifies add 1/16 + 1/64 + ... in power.
-let lsb = 1/256
-let hold_lsb = sqrt($hold_v2)/lsb
-let follower_lsb = sqrt($follower_v2)/lsb
-let pair_lsb = sqrt(2*$kt_v2)/lsb
-let ota_first_lsb = sqrt($amplify_v2/4)/lsb
-let later_sum = 1/16 + 1/64 + 1/256 + 1/1024 + 1/4096 + 1/16384
-let ota_later_lsb = sqrt($amplify_v2*later_sum)/lsb
-let input_lsb = sqrt(hold_lsb^2 + follower_lsb^2 + pair_lsb^2 + ota_first_lsb^2 + ota_later_lsb^2)
+* The four mean squares go to noise_terms.txt, and python3 -m adc8.noise_post weighs them.
+echo $hold_v2 $follower_v2 $kt_v2 $amplify_v2 > noise_terms.txt
 echo "input_lsb is an estimate from .noise and kT/C, because ngspice has no periodic noise analysis"
-print hold_lsb follower_lsb pair_lsb ota_first_lsb ota_later_lsb input_lsb
 rusage time
 .endc
 .end

@@ -75,15 +75,14 @@ xres vdd 0 thp thn sbp sbn outp outn refp refn vcmi vocm pb nb cmfb1 cmfb2 0 0 0
 + a_bot a_top a_amp a_rp a_rn a_rz b_bot b_top b_amp b_rp b_rn b_rz s_th s_ota rst residue
 
 * COMPARATORS ON THE BUS
-* Strobed 1 ns after the edge, reset after half a period.
-vsrc_strobe src_strobe 0 pulse(0 {vdd} {edge + 1n - 62.5n*8} 0.1n 0.1n 31.15n 62.5n)
+* Strobed 1 ns after the edge and reset with the new configuration, as phases does.
+vsrc_strobe src_strobe 0 pulse(0 {vdd} {edge + 1n - 62.5n*8} 0.1n 0.1n 4.4n 62.5n)
 xdrv18 src_strobe 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 xcmphi vdd 0 sbp sbn t5 t3 strobe hi_p hi_n comparator
 xcmplo vdd 0 sbp sbn t3 t5 strobe lo_p lo_n comparator
 
 .control
 set num_threads=1
-set worst = 0
 foreach case 1 2
   strcmp is_first "$case" "1"
   if $is_first = 0
@@ -107,23 +106,16 @@ foreach case 1 2
   meas tran final find residue at=t_pass
   meas tran vref_chip find v(refp) at=t_pass
   meas tran vref_low find v(refn) at=t_pass
-  let band = abs(residue - final) gt 0.98m
-  let early = time lt t_pass
-  let late = vecmax(band*early*time)
-  let settle_ns = (late - t_close)*1e9
+  set wr_singlescale
+  set wr_vecnames
+  wrdata settle{$case}.dat residue v(a_amp) v(src_a_bot) v(vdd)
   meas tran held find v(thp_src) at=t_end
   let ideal = 2*(2*held - 1) - $decision*(vref_chip - vref_low)
   let final_mv = final*1e3
   let error_mv = (final - ideal)*1e3
-  echo "time_ns_case$case = $&settle_ns"
   echo "residue_mv_case$case = $&final_mv"
   echo "residue_error_mv_case$case = $&error_mv"
-  if settle_ns > $worst
-    set worst = "$&settle_ns"
-  end
 end
-let time_ns = $worst
-print time_ns
 rusage time
 .endc
 
