@@ -2,7 +2,7 @@
 
 The trim injects a current into the first-stage nodes of the ota. trim4 gives the polarity and
 trim3..0 the magnitude, and 00000 injects nothing. One step moves the converter offset by about
-0.4 LSB (0.68 mV at the ota input, which reaches the converter input as Vos/β). The unit current is
+0.4 LSB (0.82 mV at the ota input at tt, which reaches the converter input as Vos/β). The unit current is
 vocm across a res_high_po string matched to the bias resistor, so the step holds over temperature.
 The code is set once, on the tester at 27 °C and 1.8 V, and the part then runs with it at every
 supply and temperature.

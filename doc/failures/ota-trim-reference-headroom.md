@@ -7,5 +7,5 @@ so vg rose above the amplifier's tail and its output device left saturation.
 
 The master and the DAC units are now hvt pfets, which lowers vg by about 0.15 V. The step drifts
 by less than 2% from 0 to 100 C at tt, ss (1.71 V) and ff at 1.71 V. At ff with 1.89 V it still
-grows by about 10% at 100 C. That case is not one of the signoff corners, but the amplifier needs
-more output range before the drift holds there too.
+grew by about 10% at 100 C, which the trim_drift_hot row sees at the ff_cold corner's process and
+supply. The amplifier's output range, not the master, was the limit there.
