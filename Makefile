@@ -1,5 +1,7 @@
 CELLS     := bias track_hold ladder comparator ota mdac phases
-PDK_ROOT  ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS  := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 PYTHON    ?= python3

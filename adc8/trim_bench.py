@@ -6,6 +6,7 @@ two residues at their pass weights, so the front end and the residue stage count
 do over eight passes and not as they do in one residue.
 """
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -140,6 +141,8 @@ def main():
         offset = runner.offset(code, corner_temp, corner_vdd)
     untrimmed = measured[0] if at_tester else runner.offset(0, corner_temp, corner_vdd)
 
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu time of the runs: {cpu.ru_utime + cpu.ru_stime:.1f} s")
     print(f"offset_lsb = {offset:.4f}")
     print(f"untrimmed_lsb = {untrimmed:.4f}")
     return 0

@@ -30,7 +30,38 @@ adc8 is an 8-bit, 2 MS/s redundant cyclic ADC hard macro on SKY130 for supply-dr
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 075b405 (`signoff run signoff/adc8.toml`, 596 s of wall time on 8 cores). Transistor figures are from the schematic netlists with junction areas and estimated wire loads; nothing is drawn or extracted yet. The worst value over the corners tt, ss_hot, ss_cold and ff_cold is given, or over 20 fixed mismatch seeds at tt where the row has samples.
+
+| row | limit | result | where | from |
+|---|---|---|---|---|
+| convert_typical: code error, stepped input, 15 levels | ≤ 1 LSB | 0 LSB | tt | transistors and logic |
+| convert: the same at every corner | ≤ 1 LSB | 1 LSB | ss_cold | transistors and logic |
+| power: supply and both reference pins | ≤ 4 mW | 1.035 mW | tt | transistors |
+| offset_trimmed: code from 27 °C and 1.8 V | ±0.5 LSB | −0.166 to +0.250 LSB | tt, 20 seeds | transistors |
+| offset_untrimmed (stretch): 3σ about the mean | ±6 LSB | −6.75 to +5.24 LSB | tt, 20 seeds | transistors |
+| noise: from .noise and sampling kT/C (an estimate) | ≤ 0.3 LSB rms | 0.157 LSB rms | ss_hot | schematic |
+| noise_stretch | ≤ 0.2 LSB rms | 0.157 LSB rms | ss_hot | schematic |
+| settle: full-scale residue to 0.25 LSB | ≤ 40 ns | 25.5 ns | ff_cold | schematic (extracted layout not yet) |
+| ota_pm_dm: over amplify A, amplify B, pass-1 reset | ≥ 60° | 63.5° | ff_cold | transistors |
+| ota_pm_cm: the same loads | ≥ 60° | 71.2° | ff_cold | transistors |
+| bias_startup: after a 10 µs supply ramp | ≤ 10 µs | 0 µs | every corner | transistors |
+| sndr, dnl, model_agreement | | not measured | | the model is not parameterized yet |
+| logic_bench: failed checks | 0 | 0 | | RTL in Icarus |
+| logic_reset: unknown outputs | 0 | 0 | | RTL in Icarus |
+| logic_route: violations after routing | 0 | 0 | | stock OpenROAD flow |
+| logic_setup / logic_hold: slow and fast, 5% derate | ≥ 0 ns | 2.727 / 0.182 ns | | stock OpenROAD flow |
+
+Rows of the project's own configuration, from the design review:
+
+| row | limit | result | where |
+|---|---|---|---|
+| track_after_bus: tracking resumes after the pass-2 bus switch opens | ≥ 0.2 ns | 0.96 ns | ff_cold |
+| vref_on_chip: vrefp − vrefn at the end of each pass | ≥ 0.4995 V | 0.49967 V | ff_cold |
+| ota_tail_headroom: input common mode 0.35 to 0.65 V | ≥ 50 mV | 70.1 mV | ss_cold |
+| ota_gm1_spread: the same sweep | ≤ 10% | 1.19% | ss_cold |
+| trim_drift_cold / trim_drift_hot: step from 27 °C to 0 °C and 100 °C | ±5% | 0.73% / −2.32% | ff_cold |
+
+The converter codes at tt, noise terms and settling times of each corner are in the run's build/signoff/adc8/spec folder. signoff/pending lists what is still open.
 
 ## Set-up and use
 
