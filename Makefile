@@ -4,11 +4,14 @@ $(error PDK_ROOT must name the folder that holds sky130A)
 endif
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS  := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+DRAWN     := ota mdac
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS   := $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 PYTHON    ?= python3
 
-.PHONY: all deps netlist rtl convert test signoff clean
+.PHONY: all deps netlist rtl layout convert test signoff untrimmed-spread trim-corners crossings clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 deps: build/.deps
 
@@ -24,6 +27,14 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
+	@test -s $@
+
+# LAYOUT
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@
 
 # LOGIC
@@ -43,6 +54,31 @@ test: all deps
 
 signoff: all deps
 	signoff run signoff/adc8.toml
+
+# RECORDED SWEEPS
+# Longer than CI allows. Their results are kept in doc/offset.md and doc/crossings.md.
+untrimmed-spread: all deps
+	signoff sim signoff/adc8.toml untrimmed --corner tt --samples 200 2>&1 | tee build/untrimmed-spread.log
+	$(PYTHON) -m adc8.spread build/signoff/adc8.sim.untrimmed/spec/untrimmed untrimmed_lsb | tee -a build/untrimmed-spread.log
+
+trim-corners: all deps
+	for corner in ss_hot ss_cold ff_cold; do \
+	  signoff sim signoff/adc8.toml trim --corner $$corner --samples 20 || exit 1; \
+	  $(PYTHON) -m adc8.spread build/signoff/adc8.sim.trim/spec/trim offset_lsb || exit 1; \
+	done 2>&1 | tee build/trim-corners.log
+
+CROSSING_BENCHES := ota_open trim_loop loop settle noise startup comparator_tb comparator_offset track_hold_tb ladder_tb phases_tb
+CROSSINGS        := ss_cold_lowrc ss_hot_lowrc ff_hot_low ff_hot_highrc ff_cold_highrc
+
+# One worker for each crossing, each with its own copy of the configuration so that their run
+# folders stay apart.
+crossings: all deps
+	for corner in $(CROSSINGS); do \
+	  sed 's#^include = .*#include = "sweeps/crossings.corners.toml"#' signoff/adc8.toml > build/crossings_$$corner.toml; \
+	  ( for bench in $(CROSSING_BENCHES); do signoff sim build/crossings_$$corner.toml $$bench --corner $$corner; done \
+	    > build/crossings_$$corner.log 2>&1 ) & \
+	done; wait
+	cat $(addprefix build/crossings_,$(addsuffix .log,$(CROSSINGS)))
 
 clean:
 	rm -rf build

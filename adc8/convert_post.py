@@ -7,7 +7,26 @@ import numpy as np
 from adc8 import measure
 
 COLUMNS = ["time", "v(clk)", "v(valid)"] + [f"v(code{bit})" for bit in range(8)] + [
-    "v(vd)", "v(vdd)", "v(vrp_src)", "v(vrn_src)", "i(vsup)", "i(vrp)", "i(vrn)", "v(vrefp)", "v(vrefn)"]
+    "v(vd)", "v(vdd)", "v(vrp_src)", "v(vrn_src)", "i(vsup)", "i(vrp)", "i(vrn)", "v(vrefp)", "v(vrefn)",
+    "v(xadc.dhi)", "v(xadc.dlo)", "residue"]
+
+
+def static_errors(table, rows, supply):
+    """Continuous error of each conversion whose input lies inside the range, in LSB.
+
+    Beyond full scale the decisions saturate and the residue leaves the range, so those
+    levels have a code error but no continuous one.
+    """
+    errors = []
+    for sample, vin, _ in rows:
+        if abs(vin) >= measure.FULL_SCALE / 2:
+            errors.append(None)
+            continue
+        decisions, last = measure.conversion_reading(
+            table["time"], table["v(clk)"], table["v(xadc.dhi)"], table["v(xadc.dlo)"],
+            table["residue"], sample, supply)
+        errors.append(measure.conversion_offset_lsb(decisions, last, vin))
+    return errors
 
 
 def main(argv=None):
@@ -26,8 +45,10 @@ def main(argv=None):
         raise SystemExit(f"convert_post: {len(rows)} codes, expected {args.samples}")
     errors = measure.code_errors(rows)
     ideal = measure.ideal_code([row[1] for row in rows])
-    for index, ((sample, vin, code), error, expect) in enumerate(zip(rows, errors, ideal), 1):
-        print(f"sample {index:2d}  t {sample * 1e9:8.1f} ns  vin {vin * 1e3:8.2f} mV  code {code:3d}  ideal {expect:3d}  error {error:+d}")
+    static = static_errors(table, rows, supply)
+    for index, ((sample, vin, code), error, expect, exact) in enumerate(zip(rows, errors, ideal, static), 1):
+        reading = "    out of range" if exact is None else f"  static {exact:+.3f}"
+        print(f"sample {index:2d}  t {sample * 1e9:8.1f} ns  vin {vin * 1e3:8.2f} mV  code {code:3d}  ideal {expect:3d}  error {error:+d}{reading}")
 
     power = measure.average_power(
         table["time"],
@@ -40,6 +61,7 @@ def main(argv=None):
     reference = np.interp(ends, table["time"], table["v(vrefp)"] - table["v(vrefn)"])
 
     print(f"code_error_lsb = {abs(measure.worst(errors)):g}")
+    print(f"static_error_lsb = {abs(measure.worst([e for e in static if e is not None])):.4f}")
     print(f"vref_chip_min_v = {reference.min():.5f}")
     print(f"power_mw = {power * 1e3:.4f}")
     return 0

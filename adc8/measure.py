@@ -171,6 +171,35 @@ def conversion_offset_lsb(decisions, last_residue, vin, vref=VREF):
     return (estimate - vin) / LSB + MAPPING_OFFSET_LSB
 
 
+# Decisions sit in the phases register from 5.5 ns into the pass after their strobe, and a
+# residue is final at the end of its pass, so both are read just before a clock edge.
+READ_BEFORE_EDGE = 0.5e-9
+
+
+def conversion_reading(time, clk, dhi, dlo, residue, sample, supply):
+    """Decisions d1 to d7 and the last residue r7 of the conversion sampled at the edge sample.
+
+    d_k is registered during pass k + 1 and read before the edge that ends it, and r7, the
+    output of pass 8, before the edge that starts the next conversion. Both comparators
+    active reads as zero, as the correction logic takes it.
+    """
+    level = supply / 2
+    edges = crossings(time, clk, level)
+    first = int(np.argmin(np.abs(edges - sample)))
+    period = float(np.median(np.diff(edges)))
+    if abs(edges[first] - sample) > period / 4 or first + PASSES >= len(edges):
+        raise ValueError(f"the conversion sampled at {sample:.4g} s has no eight passes in the record")
+
+    def read(signal, edge):
+        return float(np.interp(edges[edge] - READ_BEFORE_EDGE, time, signal))
+
+    decisions = []
+    for k in range(1, PASSES):
+        high, low = read(dhi, first + k + 1) > level, read(dlo, first + k + 1) > level
+        decisions.append(int(high) - int(low))
+    return decisions, read(residue, first + PASSES)
+
+
 def residue_offset_lsb(held, first, second, vin):
     """Input-referred offset of a whole conversion from its first two residues, in LSB.
 

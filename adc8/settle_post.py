@@ -8,6 +8,8 @@ from adc8 import measure
 
 CASES = ("settle1.dat", "settle2.dat")
 PERIOD = 62.5e-9
+# A quarter LSB on the residue's own scale, which spans the same 1 V as the input. The first
+# residue reaches the input halved, so this is 0.125 LSB there.
 TOLERANCE = 0.25 * measure.LSB          # 0.98 mV on the residue
 
 

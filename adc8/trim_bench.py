@@ -5,6 +5,7 @@ zero input. The offset of the whole conversion is formed from the held input and
 two residues at their pass weights, so the front end and the residue stage count as they
 do over eight passes and not as they do in one residue.
 """
+import argparse
 import os
 import resource
 import subprocess
@@ -126,10 +127,18 @@ class Runner:
         return value
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="trim search at the tester and offset at the corner")
+    parser.add_argument("--untrimmed", action="store_true",
+                        help="only the offset with no injection, at the corner's own supply and temperature")
+    args = parser.parse_args(argv)
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
     runner = Runner(Path.cwd(), os.environ["SIGNOFF_DIR"])
+
+    if args.untrimmed:
+        print(f"untrimmed_lsb = {runner.offset(0, corner_temp, corner_vdd):.4f}")
+        return 0
 
     code, measured = trim.search(lambda c: runner.offset(c, TESTER_TEMP, TESTER_VDD))
     print(f"tester search: code {code:+d}")

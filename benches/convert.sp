@@ -55,14 +55,16 @@ xlv valid 0 0 vdd vdd ncv sky130_fd_sc_hd__inv_1
 
 .save v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(vd) v(vrefp) v(vrefn) v(vdd) v(vrp_src) v(vrn_src) i(vsup) i(vrp) i(vrn)
++ v(xadc.dhi) v(xadc.dlo) v(xadc.xcore.outp) v(xadc.xcore.outn)
 
 .control
 set num_threads=1
 option klu
 tran 0.5n 7700n
+let residue = v(xadc.xcore.outp) - v(xadc.xcore.outn)
 set wr_singlescale
 set wr_vecnames
-wrdata convert.dat v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vd) v(vdd) v(vrp_src) v(vrn_src) i(vsup) i(vrp) i(vrn) v(vrefp) v(vrefn)
+wrdata convert.dat v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vd) v(vdd) v(vrp_src) v(vrn_src) i(vsup) i(vrp) i(vrn) v(vrefp) v(vrefn) v(xadc.dhi) v(xadc.dlo) residue
 rusage time
 .endc
 .end

@@ -41,8 +41,7 @@ xch2 thn t4 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
 * from a few hertz up, so the held value is right and no noise is added.
 lhp inp xhold.holdp 1e12
 lhn inn xhold.holdn 1e12
-cwhp thp 0 15f
-cwhn thn 0 15f
+xcwires 0 thp thn t3 t4 t5 strobe core_wires
 xhhi vdd 0 thp thn t5 t3 strobe hhi_p hhi_n comparator
 xhlo vdd 0 thp thn t3 t5 strobe hlo_p hlo_n comparator
 
@@ -55,7 +54,7 @@ xckt kt 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
 * RESIDUE STAGE IN AMPLIFY
 * Pair A amplifies with d = +1, pair B samples the bus, the ota drives the bus and both comparators
 * load it. The CMFB clocks are static with cmfb1 high. The track-and-hold output is idle at 0.5 V.
-.include $ROOT/spice/residue.spice
+.include $ROOT/spice/core.spice
 vidle idle 0 0.5
 xres vdd 0 idle idle sbp sbn outp outn refp refn t4 t4 pb nb high 0
 + 0 0 0 0 0
@@ -63,10 +62,16 @@ xres vdd 0 idle idle sbp sbn outp outn refp refn t4 t4 pb nb high 0
 * The sum nodes hold charge only. These inductors close the loop at DC, as reset does.
 ldcp outp xres.sump 1e12
 ldcn outn xres.sumn 1e12
-cwsp sbp 0 15f
-cwsn sbn 0 15f
 xrhi vdd 0 sbp sbn t5 t3 strobe rhi_p rhi_n comparator
 xrlo vdd 0 sbp sbn t3 t5 strobe rlo_p rlo_n comparator
+
+* ACROSS PAIR B
+* The residue that pair B keeps is the voltage across its capacitors, top plates less bottom
+* plates, so the noise of the bottom-plate switches and of vcmi counts too. Cs and Cf count half each.
+eacross1 across1 0 xres.xmdac.cs_bp xres.xmdac.bot_bp 0.5
+eacross2 across2 across1 xres.xmdac.cf_bp xres.xmdac.bot_bp 0.5
+eacross3 across3 across2 xres.xmdac.bot_bn xres.xmdac.cs_bn 0.5
+eacross4 across across3 xres.xmdac.bot_bn xres.xmdac.cf_bn 0.5
 
 .control
 set sqrnoise
@@ -74,21 +79,22 @@ op
 print v(xhold.holdp) v(xhold.holdn) v(thp) v(thn) v(xres.sump) v(xres.sumn) v(outp) v(outn)
 
 * INTEGRATION BAND
-* From 1 kHz, because slower noise looks like offset to a trimmed part, to 10 GHz, far past every pole.
+* From 1 Hz, one over a 1 s record, which is longer than the code-density record, so flicker noise
+* of a slow telemetry reading counts. Up to 10 GHz, far past every pole.
 * Each total is kept in a shell variable, because every analysis opens new plots.
-noise v(xtrack.holdp,xtrack.holdn) vx dec 20 1k 10g
+noise v(xtrack.holdp,xtrack.holdn) vx dec 20 1 10g
 let total = onoise_total
 set hold_v2 = "$&total"
 
-noise v(thp,thn) vx dec 20 1k 10g
+noise v(thp,thn) vx dec 20 1 10g
 let total = onoise_total
 set follower_v2 = "$&total"
 
-noise v(kt) vkt dec 20 1k 10g
+noise v(kt) vkt dec 20 1 10g
 let total = onoise_total
 set kt_v2 = "$&total"
 
-noise v(sbp,sbn) vx dec 20 1k 10g
+noise v(across) vx dec 20 1 10g
 let total = onoise_total
 set amplify_v2 = "$&total"
 

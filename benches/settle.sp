@@ -46,9 +46,10 @@ vsrc_s_ota src_s_ota 0 pwl(0 0 {tamp} 0 {tamp + rise} {vdd})
 vsrc_idle idle 0 0
 
 * CMFB CLOCKS
-* 16 MHz, cmfb1 high with clk, edges aligned to the pass.
-vsrc_cmfb1 src_cmfb1 0 pulse(0 {vdd} {edge + 0.2n - 62.5n*8} 0.1n 0.1n 30.65n 62.5n)
-vsrc_cmfb2 src_cmfb2 0 pulse(0 {vdd} {edge + 31.45n - 62.5n*8} 0.1n 0.1n 30.65n 62.5n)
+* 16 MHz, as phases gives them: cmfb1 from 6.1 ns after the edge to the falling clock edge,
+* cmfb2 from 0.5 ns after the falling edge for 5.6 ns.
+vsrc_cmfb1 src_cmfb1 0 pulse(0 {vdd} {edge + 6.1n - 62.5n*8} 0.1n 0.1n 25n 62.5n)
+vsrc_cmfb2 src_cmfb2 0 pulse(0 {vdd} {edge + 31.75n - 62.5n*8} 0.1n 0.1n 5.6n 62.5n)
 
 * CONTROL BUFFERS
 xdrv1 src_a_bot 0 0 vdd vdd a_bot sky130_fd_sc_hd__buf_2

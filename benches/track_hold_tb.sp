@@ -47,12 +47,22 @@ xf2 strobe clo vdd 0 0 vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
 .control
 save v(vdd) v(x) v(outp) v(outn) v(track) i(vth)
 
-* STATIC GAIN WHILE TRACKING
-dc vx -0.45 0.45 0.45
+* STATIC TRANSFER WHILE TRACKING
+* Swept past full scale to +-0.52 V. INL is read against the line through the end points, in
+* LSB of the 1 V range.
+dc vx -0.52 0.52 0.01
 let vod = v(outp) - v(outn)
-let gain_dc = (vod[2] - vod[0])/0.9
-let cm_v = (v(outp)[1] + v(outn)[1])/2
-print gain_dc cm_v
+let last = length(vod) - 1
+let gain_dc = (vod[last] - vod[0])/1.04
+let cm_v = (v(outp)[52] + v(outn)[52])/2
+let line = vod[0] + gain_dc*(v(x) + 0.52)
+let inl_lsb = vecmax(abs(vod - line))/(gain_dc*1/256)
+let low_out_v = vecmin(v(outp))
+let low_outn_v = vecmin(v(outn))
+if low_outn_v < low_out_v
+  let low_out_v = low_outn_v
+end
+print gain_dc cm_v inl_lsb low_out_v
 
 * TRANSIENT
 tran 0.2n 3u

@@ -22,16 +22,18 @@ xph vdd vss clk rst_n pass1 parity last chi clo strobe track trackb
 + a_bot a_top a_amp a_rp a_rn a_rz b_bot b_top b_amp b_rp b_rn b_rz s_th s_ota rst cmfb1 cmfb2
 + dhi dlo phases
 
+xwires vss thp thn t3 t4 t5 strobe core_wires
+
+.ends core
+
 * WIRE LOAD ESTIMATES
-cwsbp sbp vss 15f
-cwsbn sbn vss 15f
-cwthp thp vss 8f
-cwthn thn vss 8f
-cwop outp vss 10f
-cwon outn vss 10f
+* Routes from the track-and-hold to the mdac, from the ladder taps and of the strobe. The residue
+* level holds the bus, output and sum-node routes.
+.subckt core_wires vss thp thn t3 t4 t5 strobe
+cwthp thp vss 10f
+cwthn thn vss 10f
 cwt3 t3 vss 10f
 cwt5 t5 vss 10f
 cwt4 t4 vss 20f
 cwstb strobe vss 10f
-
-.ends core
+.ends core_wires

@@ -166,3 +166,51 @@ def test_read_table_fails_on_missing_or_garbled_input(tmp_path, text):
 def test_read_table_fails_on_missing_file(tmp_path):
     with pytest.raises(OSError):
         measure.read_table(tmp_path / "none.dat", ["time"])
+
+
+# DECISIONS AND LAST RESIDUE OF A CONVERSION
+def decision_record(decisions, last, supply=1.8, period=62.5e-9, step=0.05e-9):
+    """dhi, dlo and the residue as phases and the ota give them for one conversion.
+
+    The conversion samples at the first edge. d_k is registered 5.5 ns into pass k + 1 and held
+    for one period, and the residue of pass 8 is final before the edge that ends it.
+    """
+    edges = 10e-9 + period * np.arange(12)
+    time = np.arange(0, edges[-1], step)
+    clk = np.where(((time - 10e-9) % period) < period / 2, supply, 0.0) * (time >= 10e-9)
+    dhi, dlo = np.zeros_like(time), np.zeros_like(time)
+    for k, (high, low) in enumerate(decisions, 1):
+        held = (time >= edges[k] + 5.5e-9) & (time < edges[k + 1] + 5.5e-9)
+        dhi[held], dlo[held] = supply * high, supply * low
+    residue = np.where((time > edges[7] + 20e-9) & (time < edges[8] + 1e-9), last, 0.3)
+    return time, clk, dhi, dlo, residue, edges[0]
+
+
+def test_conversion_reading_takes_each_decision_from_its_own_pass():
+    pins = [(1, 0), (0, 1), (0, 0), (1, 0), (1, 1), (0, 1), (1, 0)]
+    time, clk, dhi, dlo, residue, sample = decision_record(pins, 0.123)
+    decisions, last = measure.conversion_reading(time, clk, dhi, dlo, residue, sample, 1.8)
+    assert decisions == [1, -1, 0, 1, 0, -1, 1]
+    assert last == pytest.approx(0.123)
+
+
+def test_conversion_reading_and_offset_recover_a_known_input():
+    vin = 0.2 + 0.1 * LSB
+    estimate, remainder, pins = 0.0, vin, []
+    for k in range(1, 8):
+        d = 1 if remainder > measure.VREF / 4 else -1 if remainder < -measure.VREF / 4 else 0
+        pins.append((int(d == 1), int(d == -1)))
+        remainder = 2 * remainder - d * measure.VREF
+    time, clk, dhi, dlo, residue, sample = decision_record(pins, remainder)
+    decisions, last = measure.conversion_reading(time, clk, dhi, dlo, residue, sample, 1.8)
+    assert measure.conversion_offset_lsb(decisions, last, vin) == pytest.approx(0.25, abs=1e-6)
+    swapped = [(low, high) for high, low in pins]
+    time, clk, dhi, dlo, residue, sample = decision_record(swapped, remainder)
+    decisions, last = measure.conversion_reading(time, clk, dhi, dlo, residue, sample, 1.8)
+    assert measure.conversion_offset_lsb(decisions, last, vin) < -10
+
+
+def test_conversion_reading_fails_without_eight_passes():
+    time, clk, dhi, dlo, residue, sample = decision_record([(0, 0)] * 7, 0.0)
+    with pytest.raises(ValueError):
+        measure.conversion_reading(time, clk, dhi, dlo, residue, time[-1] - 100e-9, 1.8)

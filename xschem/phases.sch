@@ -79,8 +79,14 @@ C {devices/lab_pin.sym} 40 960 0 1 {name=l26 sig_type=std_logic lab=ck55}
 C {sky130_stdcells/dlygate4sd3_1.sym} 0 1060 0 0 {name=xd12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -40 1060 0 0 {name=l27 sig_type=std_logic lab=ck55}
 C {devices/lab_pin.sym} 40 1060 0 1 {name=l28 sig_type=std_logic lab=ck6}
+C {sky130_stdcells/dlygate4sd3_1.sym} 0 1160 0 0 {name=xd13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -40 1160 0 0 {name=l28b sig_type=std_logic lab=ck6}
+C {devices/lab_pin.sym} 40 1160 0 1 {name=l28c sig_type=std_logic lab=c13}
+C {sky130_stdcells/dlygate4sd3_1.sym} 0 1260 0 0 {name=xd14 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -40 1260 0 0 {name=l28d sig_type=std_logic lab=c13}
+C {devices/lab_pin.sym} 40 1260 0 1 {name=l28e sig_type=std_logic lab=ck7}
 T {STROBE AND CMFB CLOCKS} 420 -380 0 0 0.4 0.4 {}
-T {The strobe ends with the 6 ns tap, so the comparators reset as the new configuration closes and not in the middle of settling. cmfb1 and cmfb2 are split by the 0.5 ns of the first tap at both edges.} 420 -340 0 0 0.22 0.22 {}
+T {The strobe ends with the 6 ns tap, so the comparators reset as the new configuration closes and not in the middle of settling. cmfb1 runs from the 7 ns tap to the falling clock edge and cmfb2 from 0.5 ns after that edge to the 7 ns tap of it, so no CMFB switch moves near the sampling edge, the strobe or the configuration change.} 420 -340 0 0 0.22 0.22 {}
 C {sky130_stdcells/and2b_1.sym} 480 -240 0 0 {name=xstw VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 420 -260 0 0 {name=l29 sig_type=std_logic lab=ck6}
 C {devices/lab_pin.sym} 420 -220 0 0 {name=l30 sig_type=std_logic lab=ck1}
@@ -90,11 +96,12 @@ C {devices/lab_pin.sym} 440 -140 0 0 {name=l32 sig_type=std_logic lab=stw}
 C {devices/lab_pin.sym} 520 -140 0 1 {name=l33 sig_type=std_logic lab=strobe}
 C {sky130_stdcells/and2_1.sym} 480 -40 0 0 {name=xcm1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 420 -60 0 0 {name=l34 sig_type=std_logic lab=ckb}
-C {devices/lab_pin.sym} 420 -20 0 0 {name=l35 sig_type=std_logic lab=ck05}
+C {devices/lab_pin.sym} 420 -20 0 0 {name=l35 sig_type=std_logic lab=ck7}
 C {devices/lab_pin.sym} 540 -40 0 1 {name=l36 sig_type=std_logic lab=cmfb1}
-C {sky130_stdcells/nor2_1.sym} 480 60 0 0 {name=xcm2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 420 40 0 0 {name=l37 sig_type=std_logic lab=ckb}
-C {devices/lab_pin.sym} 420 80 0 0 {name=l38 sig_type=std_logic lab=ck05}
+C {sky130_stdcells/nor3b_1.sym} 480 60 0 0 {name=xcm2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 420 20 0 0 {name=l37 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 420 60 0 0 {name=l38 sig_type=std_logic lab=ck05}
+C {devices/lab_pin.sym} 420 100 0 0 {name=l38b sig_type=std_logic lab=ck7}
 C {devices/lab_pin.sym} 540 60 0 1 {name=l39 sig_type=std_logic lab=cmfb2}
 C {sky130_stdcells/and2b_1.sym} 480 160 0 0 {name=xw0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 420 140 0 0 {name=l40 sig_type=std_logic lab=ck6}
@@ -109,7 +116,7 @@ C {devices/lab_pin.sym} 420 340 0 0 {name=l46 sig_type=std_logic lab=ck6}
 C {devices/lab_pin.sym} 420 380 0 0 {name=l47 sig_type=std_logic lab=ck45}
 C {devices/lab_pin.sym} 540 360 0 1 {name=l48 sig_type=std_logic lab=w45}
 T {CONFIGURATION REGISTER} 900 -380 0 0 0.4 0.4 {}
-T {Registered at the 5.5 ns tap, so the old configuration holds the bus while the comparators decide. The switch windows close at the 6 ns tap, after clock to Q.} 900 -340 0 0 0.22 0.22 {}
+T {Registered at the 5.5 ns tap, so the old configuration holds the bus while the comparators decide. The switch windows close at the 6 ns tap, after clock to Q. The last flag resets high, as the sequencer does, so the first conversion after reset holds at its own clock edge.} 900 -340 0 0 0.22 0.22 {}
 C {sky130_stdcells/dfrtp_1.sym} 960 -240 0 0 {name=xrp1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 870 -260 0 0 {name=l49 sig_type=std_logic lab=ck55}
 C {devices/lab_pin.sym} 870 -240 0 0 {name=l50 sig_type=std_logic lab=pass1}
@@ -120,7 +127,7 @@ C {devices/lab_pin.sym} 870 -160 0 0 {name=l53 sig_type=std_logic lab=ck55}
 C {devices/lab_pin.sym} 870 -140 0 0 {name=l54 sig_type=std_logic lab=parity}
 C {devices/lab_pin.sym} 870 -120 0 0 {name=l55 sig_type=std_logic lab=rst_n}
 C {devices/lab_pin.sym} 1050 -160 0 1 {name=l56 sig_type=std_logic lab=parr}
-C {sky130_stdcells/dfrtp_1.sym} 960 -40 0 0 {name=xrlast VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/dfstp_1.sym} 960 -40 0 0 {name=xrlast VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 870 -60 0 0 {name=l57 sig_type=std_logic lab=ck55}
 C {devices/lab_pin.sym} 870 -40 0 0 {name=l58 sig_type=std_logic lab=last}
 C {devices/lab_pin.sym} 870 -20 0 0 {name=l59 sig_type=std_logic lab=rst_n}

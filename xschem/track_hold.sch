@@ -230,10 +230,10 @@ C {devices/lab_pin.sym} 180 100 0 0 {name=l44 sig_type=std_logic lab=bias_n}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {50 uA, five local units} 260 75 0 0 0.2 0.2 {}
-C {devices/capa.sym} 450 100 0 0 {name=CWP m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 450 70 0 0 {name=l47 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 450 130 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {wire load estimate} 490 90 0 0 0.2 0.2 {}
+C {devices/capa.sym} 450 100 0 0 {name=CDWP m=1 value=130f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 450 70 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 450 130 0 0 {name=l48 sig_type=std_logic lab=outp}
+T {follower p-well to deep n-well, 24 x 17 um at 1.2 V reverse bias} 490 90 0 0 0.2 0.2 {}
 T {NEGATIVE SIDE} 700 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -380 0 0 {name=MSN
 L=0.15
@@ -372,9 +372,9 @@ C {devices/lab_pin.sym} 880 100 0 0 {name=l76 sig_type=std_logic lab=bias_n}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l78 sig_type=std_logic lab=vss}
 T {as on the positive side} 960 75 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1150 100 0 0 {name=CWN m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1150 70 0 0 {name=l79 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1150 130 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {wire load estimate} 1190 90 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1150 100 0 0 {name=CDWN m=1 value=130f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1150 70 0 0 {name=l79 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1150 130 0 0 {name=l80 sig_type=std_logic lab=outn}
+T {follower p-well to deep n-well, 24 x 17 um at 1.2 V reverse bias} 1190 90 0 0 0.2 0.2 {}
 T {The native bootstrap keeps the follower drain-source voltage nearly constant, because the follower} 0 200 0 0 0.2 0.2 {}
 T {output conductance would otherwise cost about 1 percent of gain.} 0 215 0 0 0.2 0.2 {}

@@ -1,0 +1,288 @@
+# HELPERS
+proc um {v} {return [format %.3fum [expr {round($v * 200) / 200.0}]]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc via {kind x y} {
+    switch $kind {
+        mcon {square m1 $x $y 0.32; square mcon $x $y 0.17}
+        via1 {square m1 $x $y 0.32; square m2 $x $y 0.32; square via1 $x $y 0.26}
+        via2 {square m2 $x $y 0.37; square m3 $x $y 0.38; square via2 $x $y 0.28}
+        via3 {square m3 $x $y 0.38; square m4 $x $y 0.38; square via3 $x $y 0.32}
+    }
+}
+
+proc place {cell orient x y} {
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
+}
+
+# Tracks are painted last, over the span of their landings.
+proc land {bank net x from} {
+    lassign $::track($bank,$net) layer y
+    lappend ::span($bank,$net) $x
+    via [dict get {m1,m2 via1 m3,m2 via2 m3,m4 via3} $layer,$from] $x $y
+    return $y
+}
+
+# metal2 drop to a track
+proc drop {bank net x terms} {
+    set y [land $bank $net $x m2]
+    set far $y
+    foreach term $terms {
+        via via1 $x $term
+        if {abs($term - $y) > abs($far - $y)} {set far $term}
+    }
+    rect m2 [expr {$x - 0.1}] $far [expr {$x + 0.1}] $y
+}
+
+# DEVICES
+addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 7.75 l 7.75]
+foreach w {2 4} {
+    set nfet($w) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+        w $w l 0.15 topc 1 botc 0 viagr 100]
+    set pfet($w) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
+        w $w l 0.35 topc 0 botc 1 viagl 100]
+}
+load mdac
+
+# FLOORPLAN
+# Unit names: pair (a, b), side (p, n), role (s for Cs, f for Cf).
+set grid {
+    {ap_s ap_f an_f an_s}
+    {bn_s bn_f bp_f bp_s}
+    {bp_s bp_f bn_f bn_s}
+    {an_s an_f ap_f ap_s}
+}
+set pitch_x 18.0          ;# unit plus its lane channel on the west
+set pitch_y 9.4
+set base(1) 0.0           ;# top dummy row, bank a above it
+set base(-1) [expr {-5 * $pitch_y}]
+set bank_x 6.2            ;# left edge of the first switch column
+set riser_x -4.0          ;# risers run under the left dummy column
+
+# Channel tracks from the array outwards. Summing-node tracks sit between quiet nets.
+set m3nets(1) {vss bot_ap vcmi bot_an vdd cs_ap cf_ap cs_an cf_an refp refn sump sumn outp outn sbp sbn thp}
+set m3nets(-1) {vss bot_bp vcmi bot_bn vdd cs_bp cf_bp cs_bn cf_bn refp refn sump sumn outp outn sbp sbn thn}
+set m1nets(1) {a_bot a_amp a_amp_b a_top a_top_b a_rp a_rp_b a_rn a_rn_b a_rz a_rz_b
+    s_th s_th_b s_ota s_ota_b rst rst_b}
+set m1nets(-1) {b_bot b_amp b_amp_b b_top b_top_b b_rp b_rp_b b_rn b_rn_b b_rz b_rz_b
+    s_th s_th_b s_ota s_ota_b rst rst_b}
+
+proc pair_columns {x} {
+    string map [list @ $x] {
+        {n 2 bot_@p vcmi @_bot}
+        {n 2 bot_@p sump @_amp}
+        {tg 2 cf_@p outp @_amp @_amp_b}
+        {tg 2 cf_@p sbp @_top @_top_b}
+        {tg 2 cs_@p sbp @_top @_top_b}
+        {tg 2 cs_@p refp @_rp @_rp_b}
+        {tg 2 cs_@p refn @_rn @_rn_b}
+        {tg 2 cs_@p cs_@n @_rz @_rz_b}
+        {tg 2 cs_@n refp @_rn @_rn_b}
+        {tg 2 cs_@n refn @_rp @_rp_b}
+        {tg 2 cs_@n sbn @_top @_top_b}
+        {tg 2 cf_@n sbn @_top @_top_b}
+        {tg 2 cf_@n outn @_amp @_amp_b}
+        {n 2 bot_@n sumn @_amp}
+        {n 2 bot_@n vcmi @_bot}
+    }
+}
+set columns(1) [concat [pair_columns a] {
+    {tg 4 thp sbp s_th s_th_b}
+    {tg 4 outp sbp s_ota s_ota_b}
+    {tg 2 outp sump rst rst_b}
+}]
+set columns(-1) [concat [pair_columns b] {
+    {tg 4 thn sbn s_th s_th_b}
+    {tg 4 outn sbn s_ota s_ota_b}
+    {tg 2 outn sumn rst rst_b}
+}]
+set inverters(1) {a_top a_amp a_rp a_rn a_rz s_th s_ota rst}
+set inverters(-1) {b_top b_amp b_rp b_rn b_rz}
+
+# track heights
+foreach dir {1 -1} {
+    set t 0
+    foreach net $m3nets($dir) {
+        set track($dir,$net) [list m3 [expr {$base($dir) + $dir * (5.8 + 0.68 * $t)}]]
+        incr t
+    }
+    set channel($dir) [expr {5.8 + 0.68 * ($t - 1) + 0.19}]
+    set t 0
+    foreach net $m1nets($dir) {
+        set track($dir,$net) [list m1 [expr {$base($dir) + $dir * ($channel($dir) - 0.16 - 0.46 * $t)}]]
+        incr t
+    }
+}
+
+# CAPACITOR ARRAY
+# Rows and columns 0 and 5 are dummies with both plates on vss. Lanes in each channel
+# hold the summing nodes, a vss shield, then the bottom plates, so that no summing-node
+# lane runs beside a bottom-plate lane. Pair a lanes go up to bank a, pair b down.
+for {set i 0} {$i < 6} {incr i} {
+    for {set j 0} {$j < 6} {incr j} {
+        set x [expr {$j * $pitch_x}]
+        set y [expr {-$i * $pitch_y}]
+        place $unit 0 $x $y
+        if {$i == 0 || $i == 5 || $j == 0 || $j == 5} {
+            # dummy: top plate to the bottom-plate strip, plates joined in a ring
+            rect m4 [expr {$x + 2.85}] [expr {$y - 1}] [expr {$x + 4.4}] [expr {$y + 1}]
+            if {($i == 0 || $i == 5) && $j < 5} {
+                rect m3 [expr {$x + 4.7}] [expr {$y - 1}] [expr {$x + $pitch_x - 4.7}] [expr {$y + 1}]
+            }
+            if {($j == 0 || $j == 5) && $i < 5} {
+                rect m3 [expr {$x - 1}] [expr {$y - 4}] [expr {$x + 1}] [expr {$y - $pitch_y + 4}]
+            }
+            continue
+        }
+        set r [expr {$i - 1}]
+        set name [lindex $grid $r [expr {$j - 1}]]
+        set pair [string index $name 0]
+        set side [string index $name 1]
+        set dir [expr {$pair eq "a" ? 1 : -1}]
+
+        # top plate to a metal3 tab
+        rect m4 [expr {$x - 6.39}] [expr {$y + 1.01}] [expr {$x - 4.3}] [expr {$y + 1.39}]
+        via via3 [expr {$x - 6.2}] [expr {$y + 1.2}]
+
+        foreach net [list bot_$pair$side c[string index $name 3]_$pair$side] \
+                start [list [expr {$x - 6.2}] [expr {$x - 4.7}]] \
+                ytab [list [expr {$y + 1.2}] [expr {$y - 1.2}]] \
+                slot [list [lindex {1 0 2 3} $r] [expr {5 + $r}]] {
+            set lane [expr {$x - 7.0 - 0.7 * $slot}]
+            rect m3 [expr {$lane - 0.19}] [expr {$ytab - 0.19}] $start [expr {$ytab + 0.19}]
+            via via3 $lane $ytab
+            set ytrack [land $dir $net $lane m4]
+            rect m4 [expr {$lane - 0.19}] $ytab [expr {$lane + 0.19}] $ytrack
+        }
+        if {$r == 0} {
+            set shield [expr {$x - 7.0 - 0.7 * 4}]
+            rect m4 [expr {$shield - 0.19}] $base(-1) [expr {$shield + 0.19}] $base(1)
+            via via3 $shield $base(1)
+            via via3 $shield $base(-1)
+        }
+    }
+}
+
+# dummy ring to vss
+foreach dir {1 -1} {
+    set ytrack [land $dir vss 2.25 m4]
+    rect m4 2.06 $base($dir) 2.44 $ytrack
+}
+
+# SWITCH BANKS
+# Devices are rotated so that the strips of an nfet and the pfet above it share two
+# drops. The nfet gate drops on the right and the pfet gate on the left.
+foreach dir {1 -1} {
+    set orient [expr {$dir > 0 ? "90" : "90v"}]
+    set yn [expr {$base($dir) + $dir * ($channel($dir) + 1.6)}]
+    set yp [expr {$yn + 2.4 * $dir}]
+    set x $bank_x
+    foreach column $columns($dir) {
+        lassign $column type w near far gate gate_b
+        set half [expr {$w / 2.0 + 0.9}]
+        set x0 [expr {$x + $half}]
+        place $nfet($w) $orient $x0 $yn
+        set near_terms [list [expr {$yn - 0.22 * $dir}]]
+        set far_terms [list [expr {$yn + 0.22 * $dir}]]
+        if {$type eq "tg"} {
+            place $pfet($w) $orient $x0 $yp
+            lappend near_terms [expr {$yp - 0.32 * $dir}]
+            lappend far_terms [expr {$yp + 0.32 * $dir}]
+            drop $dir $gate_b [expr {$x0 - $w / 2.0 - 0.19}] [list $yp]
+        }
+        drop $dir $near [expr {$x0 - 0.45}] $near_terms
+        drop $dir $far [expr {$x0 + 0.45}] $far_terms
+        drop $dir $gate [expr {$x0 + $w / 2.0 + 0.17}] [list $yn]
+        set x [expr {$x0 + $half}]
+    }
+
+    # rails
+    set yrail [expr {$yn - 0.79 * $dir}]
+    set xinv [expr {$x + 1.8}]
+    rect m1 [expr {$bank_x - 1.4}] [expr {$yrail - 0.115}] $xinv [expr {$yrail + 0.115}]
+    rect m1 [expr {$bank_x - 1.4}] [expr {$yp + 0.775 * $dir}] $x [expr {$yp + 1.005 * $dir}]
+    drop $dir vss [expr {$bank_x - 1.2}] [list $yrail]
+    drop $dir vdd [expr {$bank_x - 0.6}] [list [expr {$yp + 0.89 * $dir}]]
+
+    # inverters and taps
+    set flip [expr {$dir > 0 ? "0" : "v"}]
+    set count 0
+    foreach input $inverters($dir) {
+        if {$count % 4 == 0} {
+            place sky130_fd_sc_hd__tapvpwrvgnd_1 $flip $xinv $yrail
+            if {$count == 0} {
+                drop $dir vdd [expr {$xinv + 0.23}] [list [expr {$yrail + 2.72 * $dir}]]
+            }
+            set xinv [expr {$xinv + 0.46}]
+        }
+        place sky130_fd_sc_hd__inv_1 $flip $xinv $yrail
+        foreach net [list $input ${input}_b] dx {0.45 0.95} dy {1.16 1.3} {
+            set pin [list [expr {$xinv + $dx}] [expr {$yrail + $dy * $dir}]]
+            via mcon {*}$pin
+            drop $dir $net {*}$pin
+        }
+        set xinv [expr {$xinv + 1.38}]
+        incr count
+    }
+    place sky130_fd_sc_hd__tapvpwrvgnd_1 $flip $xinv $yrail
+}
+
+# RISERS
+# Nets of both banks cross on metal2 under the left dummy column.
+set x $riser_x
+foreach net [concat $m3nets(1) $m1nets(1)] {
+    if {![info exists track(-1,$net)]} continue
+    rect m2 [expr {$x - 0.1}] [land -1 $net $x m2] [expr {$x + 0.1}] [land 1 $net $x m2]
+    set x [expr {$x + 0.5}]
+}
+
+# TRACKS
+foreach key [array names span] {
+    lassign $track($key) layer y
+    set h [expr {$layer eq "m1" ? 0.16 : 0.19}]
+    set xs [lsort -real $span($key)]
+    set left($key) [expr {[lindex $xs 0] - 0.4}]
+    rect $layer $left($key) [expr {$y - $h}] [expr {[lindex $xs end] + 0.4}] [expr {$y + $h}]
+}
+
+# PORTS
+set ports {vdd vss thp thn outp outn sump sumn refp refn vcmi sbp sbn
+    a_bot a_top a_amp a_rp a_rn a_rz b_bot b_top b_amp b_rp b_rn b_rz s_th s_ota rst}
+set n 1
+foreach net $ports {
+    set key [expr {[info exists track(1,$net)] ? "1,$net" : "-1,$net"}]
+    lassign $track($key) layer y
+    set x $left($key)
+    rect $layer $x [expr {$y - 0.1}] [expr {$x + 0.2}] [expr {$y + 0.1}]
+    label $net c 0 [expr {$layer eq "m1" ? "metal1" : "metal3"}]
+    port make $n
+    incr n
+}
+
+# PROBED NETS
+# Labels without ports, so that benches can read the plates of the extracted cell.
+foreach net {bot_ap bot_an bot_bp bot_bn cs_ap cs_an cs_bp cs_bn cf_ap cf_an cf_bp cf_bn} {
+    set key [expr {[info exists track(1,$net)] ? "1,$net" : "-1,$net"}]
+    lassign $track($key) layer y
+    box values [um $left($key)] [um [expr {$y - 0.1}]] [um [expr {$left($key) + 0.2}]] [um [expr {$y + 0.1}]]
+    label $net c 0 metal3
+}
+
+# ORIGIN
+select top cell
+select area
+move to 0 0
+
+gds write mdac
+quit -noprompt
