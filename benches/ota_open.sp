@@ -18,6 +18,13 @@ vtrim4 trim4 0 0
 xbias vdd_bias 0 pb nb bias
 xota vdd_ota 0 inp inn outp outn vocm pb nb cmfb1 cmfb2 trim0 trim1 trim2 trim3 trim4 ota
 
+* TAIL REPLICA
+* One pb unit with its drain held at the tail voltage carries the tail's current density, so its
+* saturation voltage is the tail's. Device parameters of the ota itself are not readable once the
+* cell is extracted.
+etail rep_drain 0 xota.tail 0 1
+xrep rep_drain pb vdd_ota vdd_ota sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * LOAD AND FEEDBACK
 * About 0.7 pF per side, as in the amplify phase.
 cloadp outp 0 0.7p
@@ -54,18 +61,20 @@ print dc_gain_db gbw_mhz unity_mhz
 
 * INPUT COMMON-MODE RANGE
 * The follower connection makes the input common mode equal to vocm. The tail device must stay
-* 50 mV above its saturation voltage, and gm1 within 10%, from 0.35 to 0.65 V.
+* 50 mV above its saturation voltage, and gm1 within 10%, from 0.35 to 0.65 V. gm1 is read as the
+* open-loop gain at 10 MHz, which is gm1 over the Miller capacitance there.
 set margin_min = 10
 set gm_max = 0
-set gm_min = 1
+set gm_min = 1e12
 foreach level 0.35 0.40 0.45 0.50 0.55 0.60 0.65
   alter vvocm dc = $level
   op
-  let margin = v(vdd_ota) - v(xota.tail) - abs(@m.xota.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm1 = @m.xota.xminp.msky130_fd_pr__pfet_01v8_lvt[gm]
+  let margin = v(vdd_ota) - v(xota.tail) - abs(@m.xrep.msky130_fd_pr__pfet_01v8[vdsat])
   if margin < $margin_min
     set margin_min = "$&margin"
   end
+  ac lin 1 10meg 10meg
+  let gm1 = mag((v(outp) - v(outn))/(v(inp) - v(inn)))
   if gm1 > $gm_max
     set gm_max = "$&gm1"
   end
@@ -74,6 +83,7 @@ foreach level 0.35 0.40 0.45 0.50 0.55 0.60 0.65
   end
 end
 alter vvocm dc = 0.5
+op
 let tail_margin_mv = $margin_min*1e3
 let gm1_spread_pct = ($gm_max - $gm_min)/$gm_max*100
 print tail_margin_mv gm1_spread_pct

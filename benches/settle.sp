@@ -1,6 +1,12 @@
 * adc8 residue settling: one amplify pass with a full-scale residue on pair A
 
 .include $ROOT/spice/residue.spice
+
+* NEIGHBOURS
+* A configuration that lists these cells supplies its own copies, and these are dropped.
+.include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/netlist/ladder.spice
+.include $ROOT/build/netlist/comparator.spice
 .option reltol=1e-4
 
 * Case 1 samples +0.49 V with d = +1, case 2 samples +0.245 V with d = 0. Both leave a residue

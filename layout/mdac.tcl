@@ -68,16 +68,21 @@ set pitch_y 9.4
 set base(1) 0.0           ;# top dummy row, bank a above it
 set base(-1) [expr {-5 * $pitch_y}]
 set bank_x 6.2            ;# left edge of the first switch column
-set riser_x -4.0          ;# risers run under the left dummy column
+set riser_x -12.0         ;# risers run left of the array, clear of its lanes
 
-# Channel tracks from the array outwards. Summing-node tracks sit between quiet nets.
-set m3nets(1) {vss bot_ap vcmi bot_an vdd cs_ap cf_ap cs_an cf_an refp refn sump sumn outp outn sbp sbn thp}
-set m3nets(-1) {vss bot_bp vcmi bot_bn vdd cs_bp cf_bp cs_bn cf_bn refp refn sump sumn outp outn sbp sbn thn}
+# Channel tracks from the array outwards. Summing-node and bottom-plate tracks sit between
+# static nets, because a moving neighbour along the bank couples 12 to 15 fF into them and
+# that charge lands on the feedback capacitors. The order reads the same with p and n
+# swapped, so that what couples into one side couples equally into the other.
+set m3nets(1) {thp sbp outp cs_ap cf_ap refp bot_ap vdd sump vcmi sumn vss bot_an refn cf_an cs_an outn sbn}
+set m3nets(-1) {sbp outp cs_bp cf_bp refp bot_bp vdd sump vcmi sumn vss bot_bn refn cf_bn cs_bn outn sbn thn}
 set m1nets(1) {a_bot a_amp a_amp_b a_top a_top_b a_rp a_rp_b a_rn a_rn_b a_rz a_rz_b
     s_th s_th_b s_ota s_ota_b rst rst_b}
 set m1nets(-1) {b_bot b_amp b_amp_b b_top b_top_b b_rp b_rp_b b_rn b_rn_b b_rz b_rz_b
     s_th s_th_b s_ota s_ota_b rst rst_b}
 
+# The n side repeats the p side's column order rather than mirroring it, so that each
+# summing-node drop has the same gate drop beside it on both sides. A gap keeps the groups apart.
 proc pair_columns {x} {
     string map [list @ $x] {
         {n 2 bot_@p vcmi @_bot}
@@ -88,13 +93,15 @@ proc pair_columns {x} {
         {tg 2 cs_@p refp @_rp @_rp_b}
         {tg 2 cs_@p refn @_rn @_rn_b}
         {tg 2 cs_@p cs_@n @_rz @_rz_b}
+        {gap 2}
+        {n 2 bot_@n vcmi @_bot}
+        {n 2 bot_@n sumn @_amp}
+        {tg 2 cf_@n outn @_amp @_amp_b}
+        {tg 2 cf_@n sbn @_top @_top_b}
+        {tg 2 cs_@n sbn @_top @_top_b}
         {tg 2 cs_@n refp @_rn @_rn_b}
         {tg 2 cs_@n refn @_rp @_rp_b}
-        {tg 2 cs_@n sbn @_top @_top_b}
-        {tg 2 cf_@n sbn @_top @_top_b}
-        {tg 2 cf_@n outn @_amp @_amp_b}
-        {n 2 bot_@n sumn @_amp}
-        {n 2 bot_@n vcmi @_bot}
+        {gap 2}
     }
 }
 set columns(1) [concat [pair_columns a] {
@@ -117,12 +124,15 @@ foreach dir {1 -1} {
         set track($dir,$net) [list m3 [expr {$base($dir) + $dir * (5.8 + 0.68 * $t)}]]
         incr t
     }
-    set channel($dir) [expr {5.8 + 0.68 * ($t - 1) + 0.19}]
+    set edge [expr {5.8 + 0.68 * ($t - 1) + 0.19}]
+
+    # Gate-control tracks run between the metal3 channel and the bank, never under it.
     set t 0
     foreach net $m1nets($dir) {
-        set track($dir,$net) [list m1 [expr {$base($dir) + $dir * ($channel($dir) - 0.16 - 0.46 * $t)}]]
+        set track($dir,$net) [list m1 [expr {$base($dir) + $dir * ($edge + 0.46 + 0.46 * $t)}]]
         incr t
     }
+    set channel($dir) [expr {$edge + 0.46 * ($t + 1)}]
 }
 
 # CAPACITOR ARRAY
@@ -190,6 +200,10 @@ foreach dir {1 -1} {
     set x $bank_x
     foreach column $columns($dir) {
         lassign $column type w near far gate gate_b
+        if {$type eq "gap"} {
+            set x [expr {$x + $w}]
+            continue
+        }
         set half [expr {$w / 2.0 + 0.9}]
         set x0 [expr {$x + $half}]
         place $nfet($w) $orient $x0 $yn
@@ -241,7 +255,7 @@ foreach dir {1 -1} {
 # RISERS
 # Nets of both banks cross on metal2 under the left dummy column.
 set x $riser_x
-foreach net [concat $m3nets(1) $m1nets(1)] {
+foreach net [concat $m1nets(1) $m3nets(1)] {
     if {![info exists track(-1,$net)]} continue
     rect m2 [expr {$x - 0.1}] [land -1 $net $x m2] [expr {$x + 0.1}] [land 1 $net $x m2]
     set x [expr {$x + 0.5}]

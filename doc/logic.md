@@ -66,7 +66,7 @@ alogic [dlo dhi rst_n clk] [c7 c6 c5 c4 c3 c2 c1 c0 valid last parity pass1] log
 .model logic d_cosim simulation="ivlng" delay=100p sim_args=["<absolute path>/build/rtl/adc8_logic.vvp"]
 ```
 
-We checked the order with a probe module whose outputs copy its inputs, and then ran adc8_logic with a fixed decision pattern and read code 183 as expected. The RTL has no delays, so an output changes after the clk edge by the d_cosim delay plus the delays of the bridges. With the adc_bridge at 10 ps, the dac_bridge at 10 ps edges and a 50 ps maximum time step, a 100 ps d_cosim delay gave 140 ps from the clk midpoint to the output midpoint, and a 1 ps delay gave 41 ps. The bridges must have equal in_low and in_high (for example 0.9 V), because a level between them reaches Icarus as x.
+The order was checked with a probe module whose outputs copy its inputs, and adc8_logic then read code 183, as expected, from a fixed decision pattern. The RTL has no delays, so an output changes after the clk edge by the d_cosim delay plus the delays of the bridges. With the adc_bridge at 10 ps, the dac_bridge at 10 ps edges and a 50 ps maximum time step, a 100 ps d_cosim delay gave 140 ps from the clk midpoint to the output midpoint, and a 1 ps delay gave 41 ps. The bridges must have equal in_low and in_high (for example 0.9 V), because a level between them reaches Icarus as x.
 
 d_cosim starts every input of the Verilog at 0, so the logic is in reset at time 0 whatever the deck drives, and its outputs show the reset state about 0.1 ns later.
 

@@ -7,7 +7,7 @@ mismatch of 10.9 mV um, and four input devices add up. Input devices large enoug
 55 mV differentially, and with both comparators on one bus the fast decision of one comparator
 moved the other's threshold by more than 20 mV. A weak tail only traded this against speed.
 
-We now put a static preamplifier ahead of the StrongARM. Both pairs (lvt, 8/2 um) sum into 100 kohm
+A static preamplifier now sits ahead of the StrongARM. Both pairs (lvt, 8/2 um) sum into 100 kohm
 res_high_po loads and stay in saturation, so the latch's kick ends on the preamplifier outputs and
 the bus sees about 0.4 mV. The pairs must stay linear across the 125 mV threshold, so they run in
 strong inversion and the gain is only about 1.7. The tails (lvt, 10/12 um) are large because a tail

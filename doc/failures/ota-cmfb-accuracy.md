@@ -5,7 +5,7 @@ With only the vocm side of the CMFB pair feeding xp and xn, the output common mo
 delivers a few percent less than its pb reference, and the CMFB pair had to unbalance by that
 error to make up the missing 2 uA per side.
 
-We now mirror the sense side's current through an nfet diode and take half of it from each of xp
+The sense side's current is now mirrored through an nfet diode, and half of it is taken from each of xp
 and xn. Both halves of the pair then act on the first stage, which doubles the CMFB gain, and the
 first-stage loads drop to three nb units. The output common mode is now within 3 to 6 mV of vocm
 at every corner. The CMFB crossover rose from about 24 to 42 MHz at tt, with at least 75 degrees

@@ -8,7 +8,7 @@ output common mode depends on that node through two high-gain stages, so no .op,
 bench would have had a meaningful operating point. Holding the clocks in any static phase does not
 help, because the refresh sets the charge only when it switches.
 
-We changed the CMFB so that its sense node cms sits at the output common mode itself. The refresh
+The CMFB was changed so that its sense node cms sits at the output common mode itself. The refresh
 capacitors are emptied on cmfb2 and put across the sense capacitors on cmfb1, and an lvt pfet
 pair compares cms with vocm and acts on xp and xn. Two 0.42/20 um lvt pfets from the outputs to
 cms (5 Mohm at ff and 100 C, over 100 Mohm at ss_cold) define the same DC point as the refresh.

@@ -1,6 +1,6 @@
 # Trim reference loop stability
 
-We measured the loop gain of the trim reference, broken at the gate of M19. The first cut had only
+The loop gain of the trim reference was measured with the loop broken at the gate of M19. The first cut had only
 13 to 18 degrees of phase margin at a 30 to 40 MHz crossover, and a 10 mV step on vocm rang at vfb.
 Its crossover is set by the amplifier's gm against the 2 pF of gate on vg, times the gain of the
 master into the resistor string, and it sat close to the pole at vfb.
