@@ -9,7 +9,7 @@ MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS   := $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 PYTHON    ?= python3
 
-.PHONY: all deps netlist rtl layout convert test signoff untrimmed-spread trim-corners crossings clean
+.PHONY: all deps netlist rtl layout convert test signoff untrimmed-spread trim-corners crossings pictures clean
 
 all: netlist rtl layout
 
@@ -37,6 +37,11 @@ build/gds/%.gds: layout/%.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@
 
+# The layout pictures in doc/ are made here, with the klayout module of $(PYTHON_EXE).
+pictures: layout
+	$(PYTHON_EXE) layout/png.py build/gds/mdac.gds doc/mdac_layout.png
+	$(PYTHON_EXE) layout/png.py build/gds/ota.gds doc/ota_layout.png --width 500
+
 # LOGIC
 rtl: build/rtl/adc8_logic.vvp
 
@@ -56,7 +61,7 @@ signoff: all deps
 	signoff run signoff/adc8.toml
 
 # RECORDED SWEEPS
-# Longer than CI allows. Their results are kept in doc/offset.md and doc/crossings.md.
+# Longer than CI allows. Their results are kept with the design notes in doc/.
 untrimmed-spread: all deps
 	signoff sim signoff/adc8.toml untrimmed --corner tt --samples 200 2>&1 | tee build/untrimmed-spread.log
 	$(PYTHON) -m adc8.spread build/signoff/adc8.sim.untrimmed/spec/untrimmed untrimmed_lsb | tee -a build/untrimmed-spread.log

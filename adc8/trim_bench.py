@@ -19,7 +19,8 @@ from adc8 import measure, trim
 TESTER_TEMP = 27.0
 TESTER_VDD = 1.8
 PERIOD = 62.5e-9
-FIRST_SAMPLE = 72.5e-9
+# The first rising edge after reset samples; reset is released 20 ns before it.
+FIRST_SAMPLE = 25.25e-9
 STOP = FIRST_SAMPLE + 3 * PERIOD + 2e-9
 READ_BEFORE_EDGE = 0.5e-9
 COLUMNS = ["time", "v(clk)", "v(xadc.dhi)", "v(xadc.dlo)", "bus", "residue", "v(vd)", "v(vdd)"]
@@ -27,24 +28,25 @@ COLUMNS = ["time", "v(clk)", "v(xadc.dhi)", "v(xadc.dlo)", "bus", "residue", "v(
 # the start-up settings that every sky130 run here uses
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
-DECK = """trim run, code {code:+d}, {temp:g} C, {vdd:g} V
+DECK = """converter run {name}, code {code:+d}, {temp:g} C, {vdd:g} V
 .include {header}
 .include {netlist}
 {top}
 .temp {temp}
 .param vdd={vdd}
 .param vcm_ref=0.5
+.option rshunt=1e12
 
 vsup vdd 0 {{vdd}}
 vrp vrp_src 0 {{vcm_ref + vref/2}}
 vrn vrn_src 0 {{vcm_ref - vref/2}}
 rrp vrp_src vrefp 10
 rrn vrn_src vrefn 10
-vclk clk_src 0 pulse(0 {{vdd}} 10n 0.5n 0.5n 30.75n 62.5n)
+vclk clk_src 0 pulse(0 {{vdd}} 25n 0.5n 0.5n 30.75n 62.5n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 40n 0 40.5n {{vdd}})
+vrst rst_src 0 pwl(0 0 5n 0 5.5n {{vdd}})
 rrst rst_src rst_n 50
-vd vd 0 0
+vd vd 0 {vin}
 einp inp_src 0 vd 0 0.5
 vcmp inp_cm inp_src {{vicm}}
 einn inn_src 0 vd 0 -0.5
@@ -56,6 +58,7 @@ xadc vdd 0 inp inn vrefp vrefn clk rst_n trim0 trim1 trim2 trim3 trim4
 + code0 code1 code2 code3 code4 code5 code6 code7 valid adc8
 xlv valid 0 0 vdd vdd ncv sky130_fd_sc_hd__inv_1
 .save v(clk) v(xadc.dhi) v(xadc.dlo) v(xadc.xcore.sbp) v(xadc.xcore.sbn) v(xadc.xcore.outp) v(xadc.xcore.outn) v(vd) v(vdd)
++ v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
 .control
 set num_threads=1
@@ -65,7 +68,7 @@ let bus = v(xadc.xcore.sbp) - v(xadc.xcore.sbn)
 let residue = v(xadc.xcore.outp) - v(xadc.xcore.outn)
 set wr_singlescale
 set wr_vecnames
-wrdata trim.dat v(clk) v(xadc.dhi) v(xadc.dlo) bus residue v(vd) v(vdd)
+wrdata trim.dat v(clk) v(xadc.dhi) v(xadc.dlo) bus residue v(vd) v(vdd) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 .endc
 .end
 """
@@ -103,14 +106,15 @@ class Runner:
         top = (self.root / "spice" / "adc8.spice").read_text()
         self.top = top.replace("$ROOT", str(self.root))
 
-    def offset(self, code, temp, vdd):
-        name = f"code{code:+d}_{temp:g}C_{vdd:g}V"
+    def run(self, name, code, temp, vdd, vin=0.0, stop=STOP):
+        """One whole-converter run from reset with a DC input; returns its data file."""
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         trim_sources = "\n".join(
             f"vtrim{bit} trim{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(trim.pins(code)))
-        deck = DECK.format(code=code, temp=temp, vdd=vdd, header=self.header, netlist=self.netlist,
-                           top=self.top, trim_sources=trim_sources, stop=f"{STOP * 1e9:.1f}n")
+        deck = DECK.format(name=name, code=code, temp=temp, vdd=vdd, header=self.header, netlist=self.netlist,
+                           top=self.top, trim_sources=trim_sources, vin=f"{vin:.9g}",
+                           stop=f"{stop * 1e9:.1f}n")
         (folder / "run.sp").write_text(deck)
         (folder / ".spiceinit").write_text(SPICEINIT)
         env = dict(os.environ, ROOT=str(self.root), SPICE_USERINIT_DIR=str(folder))
@@ -121,7 +125,12 @@ class Runner:
         text = log.read_text(errors="replace")
         if result.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
             raise RuntimeError(f"ngspice failed in {folder}")
-        value, held, residues = offset_from_run(folder / "trim.dat")
+        return folder / "trim.dat"
+
+    def offset(self, code, temp, vdd):
+        name = f"code{code:+d}_{temp:g}C_{vdd:g}V"
+        data = self.run(name, code, temp, vdd)
+        value, held, residues = offset_from_run(data)
         print(f"run {name}: offset {value:+.3f} LSB, held {held * 1e3:+.3f} mV, "
               f"r1 {residues[0] * 1e3:+.3f} mV, r2 {residues[1] * 1e3:+.3f} mV")
         return value
@@ -148,12 +157,13 @@ def main(argv=None):
         offset = measured[code]
     else:
         offset = runner.offset(code, corner_temp, corner_vdd)
-    untrimmed = measured[0] if at_tester else runner.offset(0, corner_temp, corner_vdd)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu time of the runs: {cpu.ru_utime + cpu.ru_stime:.1f} s")
     print(f"offset_lsb = {offset:.4f}")
-    print(f"untrimmed_lsb = {untrimmed:.4f}")
+    # Away from the tester the untrimmed offset is left to the untrimmed bench, which saves a run.
+    if at_tester:
+        print(f"untrimmed_lsb = {measured[0]:.4f}")
     return 0
 
 

@@ -3,6 +3,11 @@ adc8 whole converter, stepped input
 .include $ROOT/spice/adc8.spice
 
 .param tclk=62.5n tconv=500n tfirst=72.5n
+
+* A 1 Tohm shunt on every node gives the capacitor plates between open switches a DC path, so the
+* operating point converges without the transient fallback. It leaks 0.5 pA, 1 uV on a pair over a
+* conversion.
+.option rshunt=1e12
 .param vcm_ref=0.5
 
 * SUPPLY, REFERENCE, CLOCK

@@ -42,12 +42,13 @@ vb_rz b_rz 0 0
 vs_th s_th 0 0
 vs_ota s_ota 0 0
 vrst rst 0 0
+vclr clr 0 0
 
 * RESIDUE STAGE
 xbias vdd 0 pb nb bias
-xota vdd 0 sumn sump retp retn vocm pb nb cmfb1 cmfb2 0 0 0 0 0 ota
+xota vdd 0 sumn sump retp retn vocm pb nb cmfb1 cmfb2 0 0 0 0 0 clr ota
 xmdac vdd 0 thp thn outp outn sump sumn refp refn t4 sbp sbn
-+ a_bot a_top a_amp a_rp a_rn a_rz b_bot b_top b_amp b_rp b_rn b_rz s_th s_ota rst mdac
++ a_bot a_top a_amp a_rp a_rn a_rz b_bot b_top b_amp b_rp b_rn b_rz s_th s_ota rst clr mdac
 xwires 0 sbp sbn outp outn sump sumn residue_wires
 
 * TIAN PROBE AT THE OTA OUTPUTS
@@ -86,7 +87,7 @@ foreach clock _cmfb1 _cmfb2
     alter vcmfb1 dc = 0
     alter vcmfb2 dc = $high
   end
-  foreach load amp_a amp_b reset
+  foreach load amp_a amp_b reset clear
     * STATIC SWITCH STATE
     alter va_bot dc = 0
     alter va_top dc = 0
@@ -99,6 +100,7 @@ foreach clock _cmfb1 _cmfb2
     alter vs_th dc = 0
     alter vs_ota dc = 0
     alter vrst dc = 0
+    alter vclr dc = 0
     strcmp is_amp_a "$load" "amp_a"
     strcmp is_amp_b "$load" "amp_b"
     if $is_amp_a = 0
@@ -116,46 +118,57 @@ foreach clock _cmfb1 _cmfb2
       alter vs_ota dc = $high
     end
     strcmp is_reset "$load" "reset"
+    strcmp is_clear "$load" "clear"
     if $is_reset = 0
       alter vrst dc = $high
       alter vs_th dc = $high
       alter va_top dc = $high
       alter va_bot dc = $high
     end
+    * The output clear of early pass 1 shorts the differential loop, so only its common mode is read.
+    if $is_clear = 0
+      alter vrst dc = $high
+      alter vclr dc = $high
+      alter vs_th dc = $high
+      alter va_top dc = $high
+      alter va_bot dc = $high
+    end
 
     * DIFFERENTIAL LOOP, VOLTAGE INJECTION
-    alter vinjp ac = 1
-    alter vinjn ac = -1
-    ac dec 20 10 2g
-    let tv = -(v(retp) - v(retn))/(v(outp) - v(outn))
-    set plot_v = "$curplot"
+    if $is_clear <> 0
+      alter vinjp ac = 1
+      alter vinjn ac = -1
+      ac dec 20 10 2g
+      let tv = -(v(retp) - v(retn))/(v(outp) - v(outn))
+      set plot_v = "$curplot"
 
-    * DIFFERENTIAL LOOP, CURRENT INJECTION
-    alter vinjp ac = 0
-    alter vinjn ac = 0
-    alter iinjp ac = 1
-    alter iinjn ac = -1
-    ac dec 20 10 2g
-    let iy = (i(vinjp) - i(vinjn))/2
-    let ti = iy/(1 - iy)
-    let t = ({$plot_v}.tv*ti - 1)/({$plot_v}.tv + ti + 2)
-    let tmag = mag(t)
-    let tph = 180/pi*cph(t)
-    meas ac ugf_dm when tmag=1 fall=1
-    meas ac ph_dm find tph when tmag=1 fall=1
-    let pm = 180 + ph_dm
-    let pm = pm - 360*floor((pm + 180)/360)
-    * A loop that is positive at DC has no margin.
-    if real(t[0]) < 0
-      let pm = -180
-    end
-    let gain_db = db(tmag[0])
-    echo "pm_dm_deg_$load$clock = $&pm"
-    let ugf_mhz = ugf_dm/1e6
-    echo "ugf_dm_mhz_$load$clock = $&ugf_mhz"
-    echo "loop_gain_dm_db_$load$clock = $&gain_db"
-    if pm < $pm_dm_min
-      set pm_dm_min = "$&pm"
+      * DIFFERENTIAL LOOP, CURRENT INJECTION
+      alter vinjp ac = 0
+      alter vinjn ac = 0
+      alter iinjp ac = 1
+      alter iinjn ac = -1
+      ac dec 20 10 2g
+      let iy = (i(vinjp) - i(vinjn))/2
+      let ti = iy/(1 - iy)
+      let t = ({$plot_v}.tv*ti - 1)/({$plot_v}.tv + ti + 2)
+      let tmag = mag(t)
+      let tph = 180/pi*cph(t)
+      meas ac ugf_dm when tmag=1 fall=1
+      meas ac ph_dm find tph when tmag=1 fall=1
+      let pm = 180 + ph_dm
+      let pm = pm - 360*floor((pm + 180)/360)
+      * A loop that is positive at DC has no margin.
+      if real(t[0]) < 0
+        let pm = -180
+      end
+      let gain_db = db(tmag[0])
+      echo "pm_dm_deg_$load$clock = $&pm"
+      let ugf_mhz = ugf_dm/1e6
+      echo "ugf_dm_mhz_$load$clock = $&ugf_mhz"
+      echo "loop_gain_dm_db_$load$clock = $&gain_db"
+      if pm < $pm_dm_min
+        set pm_dm_min = "$&pm"
+      end
     end
 
     * COMMON-MODE LOOP

@@ -58,7 +58,7 @@ xckt kt 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1
 vidle idle 0 0.5
 xres vdd 0 idle idle sbp sbn outp outn refp refn t4 t4 pb nb high 0
 + 0 0 0 0 0
-+ 0 0 high high 0 0 high high 0 0 0 0 0 high 0 residue
++ 0 0 high high 0 0 high high 0 0 0 0 0 high 0 0 residue
 * The sum nodes hold charge only. These inductors close the loop at DC, as reset does.
 ldcp outp xres.sump 1e12
 ldcn outn xres.sumn 1e12

@@ -16,7 +16,7 @@ vtrim3 trim3 0 0
 vtrim4 trim4 0 0
 
 xbias vdd_bias 0 pb nb bias
-xota vdd_ota 0 inp inn outp outn vocm pb nb cmfb1 cmfb2 trim0 trim1 trim2 trim3 trim4 ota
+xota vdd_ota 0 inp inn outp outn vocm pb nb cmfb1 cmfb2 trim0 trim1 trim2 trim3 trim4 0 ota
 
 * TAIL REPLICA
 * One pb unit with its drain held at the tail voltage carries the tail's current density, so its

@@ -16,7 +16,7 @@ vhi chi 0 pwl(0 0 137n 0 137.2n {vdd})
 vlo clo 0 0
 
 xdut vdd 0 clk rst_n pass1 parity last chi clo strobe track trackb
-+ a_bot a_top a_amp a_rp a_rn a_rz b_bot b_top b_amp b_rp b_rn b_rz s_th s_ota rst cmfb1 cmfb2 dhi dlo phases
++ a_bot a_top a_amp a_rp a_rn a_rz b_bot b_top b_amp b_rp b_rn b_rz s_th s_ota rst cmfb1 cmfb2 dhi dlo clr phases
 
 * LOADS
 ctrk track 0 20f

@@ -50,6 +50,8 @@ vsrc_b_top src_b_top 0 pwl(0 {vdd} {told + 0.5n} {vdd} {told + 0.5n + rise} 0 {t
 vsrc_b_bot src_b_bot 0 pwl(0 {vdd} {told} {vdd} {told + rise} 0 {tamp} 0 {tamp + rise} {vdd})
 vsrc_s_ota src_s_ota 0 pwl(0 0 {tamp} 0 {tamp + rise} {vdd})
 vsrc_idle idle 0 0
+* The output clear of pass 1, from 6 ns after the edge before to its falling clock edge.
+vsrc_clr src_clr 0 pwl(0 0 {edge - 56.5n} 0 {edge - 56.5n + rise} {vdd} {edge - 31.25n} {vdd} {edge - 31.25n + rise} 0)
 
 * CMFB CLOCKS
 * 16 MHz, as phases gives them: cmfb1 from 6.1 ns after the edge to the falling clock edge,
@@ -75,11 +77,12 @@ xdrv14 src_s_ota 0 0 vdd vdd s_ota sky130_fd_sc_hd__buf_2
 xdrv15 src_rst 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 xdrv16 src_cmfb1 0 0 vdd vdd cmfb1 sky130_fd_sc_hd__buf_2
 xdrv17 src_cmfb2 0 0 vdd vdd cmfb2 sky130_fd_sc_hd__buf_2
+xdrv19 src_clr 0 0 vdd vdd clr sky130_fd_sc_hd__buf_2
 
 * RESIDUE STAGE
 xbias vdd 0 pb nb bias
 xres vdd 0 thp thn sbp sbn outp outn refp refn vcmi vocm pb nb cmfb1 cmfb2 0 0 0 0 0
-+ a_bot a_top a_amp a_rp a_rn a_rz b_bot b_top b_amp b_rp b_rn b_rz s_th s_ota rst residue
++ a_bot a_top a_amp a_rp a_rn a_rz b_bot b_top b_amp b_rp b_rn b_rz s_th s_ota rst clr residue
 
 * COMPARATORS ON THE BUS
 * Strobed 1 ns after the edge and reset with the new configuration, as phases does.

@@ -13,7 +13,7 @@ cdecouple vdd 0 100p
 
 * OUTPUT CLAMP
 * The brown-out case starts from an operating point at full supply, which can settle on the
-* lockup of doc/failures/ota-output-lockup.md in an ota prone to it, even with .nodeset. Its
+* output lockup (both outputs near vdd, pair cut off) in an ota prone to it, even with .nodeset. Its
 * outputs are therefore held at a buffered copy of vocm until 20 ns. The ramp cases leave the
 * clamp open.
 .param clamp_v=0
@@ -48,7 +48,7 @@ xth vdd_th 0 inp inn thp thn track trackb nb track_hold
 
 * RESIDUE STAGE
 xres vdd_res 0 thp thn sbp sbn outp outn vrefp vrefn vocm vocm pb nb cmfb1 cmfb2 0 0 0 0 0
-+ a_bot a_top a_amp a_rp a_rn a_rz b_bot b_top b_amp b_rp b_rn b_rz s_th s_ota rst residue
++ a_bot a_top a_amp a_rp a_rn a_rz b_bot b_top b_amp b_rp b_rn b_rz s_th s_ota rst 0 residue
 
 * CONTROL BUFFERS
 * Pass-1 reset: rst, s_th, a_top and a_bot high, every other switch open. The buffers run from the

@@ -42,7 +42,7 @@ vhigh high 0 {vdd}
 xbias vdd 0 pb nb bias
 xres vdd 0 thp thn sbp sbn outp outn refp refn t4 vocm pb nb cmfb1 cmfb2
 + trim0 trim1 trim2 trim3 trim4
-+ high high 0 0 0 0 0 0 0 0 0 0 high 0 high residue
++ high high 0 0 0 0 0 0 0 0 0 0 high 0 high 0 residue
 
 .control
 set num_threads=1

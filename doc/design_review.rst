@@ -43,3 +43,89 @@ The plan was reviewed once before design work, by readers who had only the speci
      - serious
      - offset_lsb is the offset of a whole conversion: every trim run is the complete converter with comparators and logic, and the offset is formed from d1 to d7 at their pass weights plus the last residue at the weight of pass 8.
      - trim bench; the weights are checked in tests/test_trim.py against an ideal conversion with a known offset.
+
+Review of the first converter
+-----------------------------
+
+The first converter's netlists, benches, post scripts and one CI log were read again, without simulation, and findings 8 and 11 were then checked by short runs. Each finding below was first run as one bench at one corner. Figures named "extracted" come from the ota and mdac as drawn; all other blocks are schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The trimmed offset is judged only at the tester condition (tt is 27 C and 1.8 V), so follower offset and follower leakage that drift with temperature go unseen.
+     - serious
+     - Each sample's code, found at 27 C and 1.8 V on its own process, is applied at ss_hot, ss_cold and ff_cold.
+     - Row offset_trimmed_corners (trim bench, 4 fixed seeds at each of the three corners, within +-0.5 LSB). make trim-corners runs 20 seeds at each; its record is in the offset note (TBD_TRIMCORNERS).
+   * - Start-up shows a dead bias, not a wrong one: the ota's lockup state (outputs near vdd, pair cut off) is steady and passed.
+     - serious
+     - The startup bench powers bias, the real track_hold, the ladder and the residue stage in its pass-1 reset, and judges every block current and the ota tail against their full-supply values, the ota output common mode and the trim reference output against vocm, after a 10 us ramp, a 1 us ramp and a brown-out to 0.8 V.
+     - Rows bias_startup, startup_fast_ramp and startup_brownout at every corner. The planted fault tests/faults/ota_no_lockup_followers.patch (followers left out of schematic and layout) reads 1000 us at ss_hot and ss_cold and is caught by signoff.
+   * - The stepped-input code error cannot show the static margin: an integer error of 0 or 1 hides how close a level is to the next code.
+     - serious
+     - convert prints static_error_lsb, the continuous error of each in-range level from d1 to d7 and r7.
+     - Row static_error (at most 1 LSB, half an LSB inside a one-code error) at every corner. The budget at ss_cold is in the static error note (TBD_STATIC).
+   * - Track-and-hold sink headroom at the bottom of the range.
+     - minor after a check
+     - None needed.
+     - track_hold_tb sweeps +-0.52 V while tracking and prints end-point INL: 0.017 LSB and a lowest output of 0.236 V at ss_cold, gain 0.9964.
+   * - Noise integrated from 1 kHz only and read on the bus.
+     - moderate
+     - The band starts at 1 Hz (a 1 s record, longer than the code-density record), and the residue's sampling noise is read across pair B, top plates less bottom plates.
+     - Row noise (0.115 LSB rms worst, ss_hot, schematic). The hot, low-capacitance crossing (ss, 1.71 V, 100 C, low RC) is in the crossings record (TBD_CROSS).
+   * - Untrimmed offset against the trim reach: mean -0.76 LSB and sigma near 2.0 LSB put -3 sigma at -6.75 LSB against a reach of about +-6.6 LSB.
+     - minor now
+     - Input pair 32/1 and folding sinks 24/4 (ota offset 4.3 to 2.9 mV rms over 100 ota seeds); trim master 26 fingers to keep 0.40 LSB a step.
+     - make untrimmed-spread, 200 seeds at tt: TBD_SPREAD. Rows offset_trimmed and offset_untrimmed (stretch) over 20 seeds.
+   * - The CMFB refresh edge coincides with the sampling edge.
+     - minor
+     - cmfb1 now runs from a 7 ns tap to the falling clock edge and cmfb2 from 0.5 ns after that edge to its 7 ns tap.
+     - Row cmfb_after_configuration (phases_tb): cmfb1 closes at least 0.2 ns after the amplify switches, 0.245 ns worst at ss_cold. settle and convert were run after the change.
+   * - The loop bench took vocm from an ideal source and held cmfb1 only.
+     - minor
+     - vocm and vcmi come from the ladder's middle tap through a series injection source, and every load is run with cmfb1 and with cmfb2 high.
+     - Rows ota_pm_dm and ota_pm_cm, extracted, now also over an output-clear load (common mode only).
+   * - Wire loads counted twice on the bus and the outputs.
+     - minor
+     - Each estimate stands once, in residue_wires (bus, outputs, sum nodes) or core_wires (hold outputs, ladder taps, strobe); the drawn mdac and ota carry none.
+     - Netlist read of spice/residue.spice and spice/core.spice.
+   * - The settle tolerance reads as twice as strict as its row.
+     - minor
+     - The tolerance stays 0.98 mV, a quarter LSB on the residue's own scale, which is 0.125 LSB at the input for the first residue; the post script says so.
+     - settle_post and the README table.
+   * - Follower deep n-well capacitance missing.
+     - minor
+     - 130 fF from each follower output to vdd, the p-well junction of a 24 x 17 um well at 1.2 V reverse bias. The kit's diode model gave a false operating point above the supply and was not kept.
+     - track_hold netlist; track_hold_tb at ss_cold.
+   * - MIM bottom plates on the summing-node side.
+     - minor
+     - Every Cs and Cf unit is turned, so the summing node sees the top plate.
+     - mdac netlist; settle and loop from the extracted layout.
+   * - The trim reference loop's margin was seen only once, at code 00000, with the loop broken at M19's gate.
+     - serious
+     - A 14 x 14 um MIM capacitor from vg to vfb. On the extracted ota a full code had given 48.9 to 51.4 degrees.
+     - Row trim_loop_pm (trim_loop bench, H/(1 - H) with vocm driven): 69.4 to 71.7 degrees over all corners and codes, extracted.
+   * - Comparator offset had only a scratch mismatch run.
+     - minor
+     - None needed.
+     - Rows comparator_offset_hi and comparator_offset_lo, 20 fixed seeds at tt, 3 sigma within -22.2 to +21.0 mV against the 30 mV that the redundancy gives them.
+   * - An undecided comparator keeps its earlier output, and decisions within 1 mV of a threshold need reltol=1e-4, which the converter benches leave at the default.
+     - minor
+     - None: either output is inside the redundancy.
+     - Rows threshold_code and threshold_distance (threshold bench at tt): TBD_THRESH
+   * - The convert deck's operating point converged only through the transient fallback.
+     - minor
+     - A 1 Tohm shunt on every node gives the plates between open switches a DC path.
+     - convert and trim benches: TBD_OP
+   * - The first conversion after reset sampled 5.5 ns late, because phases reset its copy of the last flag low.
+     - minor
+     - The last flag's register resets high, as the sequencer does.
+     - Row first_hold_skew (phases_tb, first conversion against the next): 0.00007 ns worst.
+   * - A conversion beyond full scale leaves the ota at its rails, and at ss_cold the next conversion read 3 LSB high.
+     - serious
+     - In pass 1, from the reset closing to the falling clock edge, an nfet joins the ota's first-stage outputs and a transmission gate the ota outputs.
+     - convert at every corner, whose levels 1 and 15 lie 20 mV beyond full scale: TBD_OVER

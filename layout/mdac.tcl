@@ -77,7 +77,7 @@ set riser_x -12.0         ;# risers run left of the array, clear of its lanes
 set m3nets(1) {thp sbp outp cs_ap cf_ap refp bot_ap vdd sump vcmi sumn vss bot_an refn cf_an cs_an outn sbn}
 set m3nets(-1) {sbp outp cs_bp cf_bp refp bot_bp vdd sump vcmi sumn vss bot_bn refn cf_bn cs_bn outn sbn thn}
 set m1nets(1) {a_bot a_amp a_amp_b a_top a_top_b a_rp a_rp_b a_rn a_rn_b a_rz a_rz_b
-    s_th s_th_b s_ota s_ota_b rst rst_b}
+    s_th s_th_b s_ota s_ota_b rst rst_b clr clr_b}
 set m1nets(-1) {b_bot b_amp b_amp_b b_top b_top_b b_rp b_rp_b b_rn b_rn_b b_rz b_rz_b
     s_th s_th_b s_ota s_ota_b rst rst_b}
 
@@ -108,13 +108,14 @@ set columns(1) [concat [pair_columns a] {
     {tg 4 thp sbp s_th s_th_b}
     {tg 4 outp sbp s_ota s_ota_b}
     {tg 2 outp sump rst rst_b}
+    {tg 2 outp outn clr clr_b}
 }]
 set columns(-1) [concat [pair_columns b] {
     {tg 4 thn sbn s_th s_th_b}
     {tg 4 outn sbn s_ota s_ota_b}
     {tg 2 outn sumn rst rst_b}
 }]
-set inverters(1) {a_top a_amp a_rp a_rn a_rz s_th s_ota rst}
+set inverters(1) {a_top a_amp a_rp a_rn a_rz s_th s_ota rst clr}
 set inverters(-1) {b_top b_amp b_rp b_rn b_rz}
 
 # track heights
@@ -272,7 +273,7 @@ foreach key [array names span] {
 
 # PORTS
 set ports {vdd vss thp thn outp outn sump sumn refp refn vcmi sbp sbn
-    a_bot a_top a_amp a_rp a_rn a_rz b_bot b_top b_amp b_rp b_rn b_rz s_th s_ota rst}
+    a_bot a_top a_amp a_rp a_rn a_rz b_bot b_top b_amp b_rp b_rn b_rz s_th s_ota rst clr}
 set n 1
 foreach net $ports {
     set key [expr {[info exists track(1,$net)] ? "1,$net" : "-1,$net"}]

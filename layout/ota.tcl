@@ -452,6 +452,7 @@ stack D 0 [list \
     [list n 0.6 2 1 vbn {vss vbn}] \
     [list n 2 0.35 1 vbn {ng nr}] \
     [list n 4 4 1 ng {nr vss}] \
+    [list n 2 0.15 1 clr {xp xn}] \
     [list n 3 0.35 2 vbn {fn xn fn}] \
     [list n 10 0.5 1 tail {xn vdd}]]
 stack E 0 [list \
@@ -702,6 +703,7 @@ trackpin trim1 13 L1
 trackpin trim2 14 L2
 trackpin trim3 15 L2
 trackpin trim4 16 L1
+trackpin clr 17 D.g
 
 tracks
 select top cell

@@ -12,7 +12,7 @@ xth vdd vss inp inn thp thn track trackb nb track_hold
 * t4 serves as both vocm and vcmi
 xres vdd vss thp thn sbp sbn outp outn vrefp vrefn t4 t4 pb nb cmfb1 cmfb2
 + trim0 trim1 trim2 trim3 trim4
-+ a_bot a_top a_amp a_rp a_rn a_rz b_bot b_top b_amp b_rp b_rn b_rz s_th s_ota rst residue
++ a_bot a_top a_amp a_rp a_rn a_rz b_bot b_top b_amp b_rp b_rn b_rz s_th s_ota rst clr residue
 
 * COMPARATORS
 xchi vdd vss sbp sbn t5 t3 strobe chi chi_n comparator
@@ -20,7 +20,7 @@ xclo vdd vss sbp sbn t3 t5 strobe clo_p clo comparator
 
 xph vdd vss clk rst_n pass1 parity last chi clo strobe track trackb
 + a_bot a_top a_amp a_rp a_rn a_rz b_bot b_top b_amp b_rp b_rn b_rz s_th s_ota rst cmfb1 cmfb2
-+ dhi dlo phases
++ dhi dlo clr phases
 
 xwires vss thp thn t3 t4 t5 strobe core_wires
 

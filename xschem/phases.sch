@@ -249,3 +249,10 @@ C {sky130_stdcells/and2_1.sym} 2400 260 0 0 {name=xbrz VGND=vss VNB=vss VPB=vdd 
 C {devices/lab_pin.sym} 2340 240 0 0 {name=l143 sig_type=std_logic lab=b_amp}
 C {devices/lab_pin.sym} 2340 280 0 0 {name=l144 sig_type=std_logic lab=dz}
 C {devices/lab_pin.sym} 2460 260 0 1 {name=l145 sig_type=std_logic lab=b_rz}
+C {devices/opin.sym} -400 340 0 0 {name=p32 lab=clr}
+C {sky130_stdcells/and3_1.sym} 1920 1100 0 0 {name=xclr VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1860 1060 0 0 {name=l400 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1860 1100 0 0 {name=l401 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 1860 1140 0 0 {name=l403 sig_type=std_logic lab=ck6}
+C {devices/lab_pin.sym} 1980 1100 0 1 {name=l402 sig_type=std_logic lab=clr}
+T {Output clear in pass 1, from the reset closing to the falling clock edge, so the plain reset has half a period after it. The 6 ns tap keeps it off in the first 4.5 ns of pass 2, while rst is still high.} 1780 1170 0 0 0.22 0.22 {}
