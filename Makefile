@@ -58,6 +58,7 @@ test: all deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: all deps
+	signoff run signoff/residue.toml
 	signoff run signoff/adc8.toml
 
 # RECORDED SWEEPS
@@ -75,11 +76,12 @@ trim-corners: all deps
 CROSSING_BENCHES := ota_open trim_loop loop settle noise startup comparator_tb comparator_offset track_hold_tb ladder_tb phases_tb
 CROSSINGS        := ss_cold_lowrc ss_hot_lowrc ff_hot_low ff_hot_highrc ff_cold_highrc
 
-# One worker for each crossing, each with its own copy of the configuration so that their run
-# folders stay apart.
+# One worker for each crossing, each with its own copy of the configuration, so that their run
+# folders stay apart. The copies keep the library and benches and drop the rows.
 crossings: all deps
 	for corner in $(CROSSINGS); do \
-	  sed 's#^include = .*#include = "sweeps/crossings.corners.toml"#' signoff/adc8.toml > build/crossings_$$corner.toml; \
+	  sed -e 's#^include = .*#include = "sweeps/crossings.corners.toml"#' -e '/^\[\[spec\]\]/,/^$$/d' \
+	    -e '/^\[\[fault\]\]/,/^$$/d' signoff/adc8.toml > build/crossings_$$corner.toml; \
 	  ( for bench in $(CROSSING_BENCHES); do signoff sim build/crossings_$$corner.toml $$bench --corner $$corner; done \
 	    > build/crossings_$$corner.log 2>&1 ) & \
 	done; wait

@@ -18,7 +18,7 @@ BRACKET = 1.5e-3           # each side of the nominal threshold, at the input
 STEPS = 5                  # bisections, to 0.094 mV of input
 SHORT_STOP = FIRST_SAMPLE + 2 * PERIOD + 2e-9
 FULL_STOP = FIRST_SAMPLE + (measure.LATENCY_EDGES + 1) * PERIOD + 2e-9
-COLUMNS = ["time", "v(clk)", "v(xadc.dhi)", "v(xadc.dlo)", "bus", "v(vdd)", "v(valid)"] + [
+COLUMNS = ["time", "v(clk)", "v(xadc.dhi)", "v(xadc.dlo)", "bus", "residue", "v(vdd)", "v(valid)"] + [
     f"v(code{bit})" for bit in range(8)]
 
 
@@ -82,12 +82,17 @@ def main():
         low, high = bisect(decide, nominal - BRACKET, nominal + BRACKET)
         vin = (low + high) / 2
         path = runner.run(f"{label}_trip", 0, corner_temp, corner_vdd, vin, FULL_STOP)
-        decision, bus, *_ = first_reading(path)
+        decision, bus, table, edges, first, level = first_reading(path)
         code = first_code(path)
         error = code - int(measure.ideal_code(vin))
+        decisions, last = measure.conversion_reading(
+            table["time"], table["v(clk)"], table["v(xadc.dhi)"], table["v(xadc.dlo)"], table["residue"],
+            edges[first], 2 * level)
+        static = measure.conversion_offset_lsb(decisions, last, vin)
         distance = abs(held[high] - held[low]) / 2
         print(f"{label} threshold: input {vin * 1e3:+.4f} mV, held {bus * 1e3:+.4f} mV within "
-              f"{distance * 1e3:.4f} mV of the trip point, d1 {decision:+d}, code {code}, error {error:+d}")
+              f"{distance * 1e3:.4f} mV of the trip point, d1 {decision:+d}, code {code}, error {error:+d}, "
+              f"static error {static:+.3f} LSB")
         errors.append(error)
         distances.append(distance)
     print(f"code_error_lsb = {abs(measure.worst(errors)):g}")

@@ -60,7 +60,7 @@ The first converter's netlists, benches, post scripts and one CI log were read a
    * - The trimmed offset is judged only at the tester condition (tt is 27 C and 1.8 V), so follower offset and follower leakage that drift with temperature go unseen.
      - serious
      - Each sample's code, found at 27 C and 1.8 V on its own process, is applied at ss_hot, ss_cold and ff_cold.
-     - Row offset_trimmed_corners (trim bench, 4 fixed seeds at each of the three corners, within +-0.5 LSB). make trim-corners runs 20 seeds at each; its record is in the offset note (TBD_TRIMCORNERS).
+     - Row offset_trimmed_corners (trim bench, 4 fixed seeds at each of the three corners, within +-0.5 LSB). make trim-corners runs 20 seeds at each; that run gave -0.393 to +0.250 LSB over 60 samples, every one inside the limit (offset note).
    * - Start-up shows a dead bias, not a wrong one: the ota's lockup state (outputs near vdd, pair cut off) is steady and passed.
      - serious
      - The startup bench powers bias, the real track_hold, the ladder and the residue stage in its pass-1 reset, and judges every block current and the ota tail against their full-supply values, the ota output common mode and the trim reference output against vocm, after a 10 us ramp, a 1 us ramp and a brown-out to 0.8 V.
@@ -68,7 +68,7 @@ The first converter's netlists, benches, post scripts and one CI log were read a
    * - The stepped-input code error cannot show the static margin: an integer error of 0 or 1 hides how close a level is to the next code.
      - serious
      - convert prints static_error_lsb, the continuous error of each in-range level from d1 to d7 and r7.
-     - Row static_error (at most 1 LSB, half an LSB inside a one-code error) at every corner. The budget at ss_cold is in the static error note (TBD_STATIC).
+     - Row static_error (at most 1 LSB, half an LSB inside a one-code error) at every corner. At ss_cold, extracted, the largest is 0.62 LSB, a margin of 0.38 LSB, so no term was cut; the budget is in the static error note.
    * - Track-and-hold sink headroom at the bottom of the range.
      - minor after a check
      - None needed.
@@ -76,11 +76,11 @@ The first converter's netlists, benches, post scripts and one CI log were read a
    * - Noise integrated from 1 kHz only and read on the bus.
      - moderate
      - The band starts at 1 Hz (a 1 s record, longer than the code-density record), and the residue's sampling noise is read across pair B, top plates less bottom plates.
-     - Row noise (0.115 LSB rms worst, ss_hot, schematic). The hot, low-capacitance crossing (ss, 1.71 V, 100 C, low RC) is in the crossings record (TBD_CROSS).
+     - Row noise: 0.113 LSB rms at ss_hot on the schematic, 0.115 LSB rms with the ota and mdac extracted. The hot, low-capacitance crossing (ss, 1.71 V, 100 C, low RC) gave 0.132 LSB rms (crossings note).
    * - Untrimmed offset against the trim reach: mean -0.76 LSB and sigma near 2.0 LSB put -3 sigma at -6.75 LSB against a reach of about +-6.6 LSB.
      - minor now
      - Input pair 32/1 and folding sinks 24/4 (ota offset 4.3 to 2.9 mV rms over 100 ota seeds); trim master 26 fingers to keep 0.40 LSB a step.
-     - make untrimmed-spread, 200 seeds at tt: TBD_SPREAD. Rows offset_trimmed and offset_untrimmed (stretch) over 20 seeds.
+     - make untrimmed-spread, 200 seeds at tt, extracted: mean +0.08 LSB, sigma 1.46 LSB, |mean| + 3 sigma 4.46 LSB against a reach of +-6.4 LSB, so 70% of it (offset note). Rows offset_trimmed and offset_untrimmed (stretch) over 20 seeds.
    * - The CMFB refresh edge coincides with the sampling edge.
      - minor
      - cmfb1 now runs from a 7 ns tap to the falling clock edge and cmfb2 from 0.5 ns after that edge to its 7 ns tap.
@@ -116,11 +116,11 @@ The first converter's netlists, benches, post scripts and one CI log were read a
    * - An undecided comparator keeps its earlier output, and decisions within 1 mV of a threshold need reltol=1e-4, which the converter benches leave at the default.
      - minor
      - None: either output is inside the redundancy.
-     - Rows threshold_code and threshold_distance (threshold bench at tt): TBD_THRESH
+     - Rows threshold_code and threshold_distance (threshold bench at tt). The held input was brought within 0.047 mV of each comparator's trip point at the default tolerance; the codes read +1 and 0 LSB from ideal, the first being the converter's offset and mapping a tenth of an LSB below a code transition.
    * - The convert deck's operating point converged only through the transient fallback.
      - minor
      - A 1 Tohm shunt on every node gives the plates between open switches a DC path.
-     - convert and trim benches: TBD_OP
+     - convert and trim benches. With the shunt the convert deck's operating point converged by gmin stepping at tt, ss_cold and ff_cold, and signoff no longer notes the transient fallback.
    * - The first conversion after reset sampled 5.5 ns late, because phases reset its copy of the last flag low.
      - minor
      - The last flag's register resets high, as the sequencer does.
@@ -128,4 +128,4 @@ The first converter's netlists, benches, post scripts and one CI log were read a
    * - A conversion beyond full scale leaves the ota at its rails, and at ss_cold the next conversion read 3 LSB high.
      - serious
      - In pass 1, from the reset closing to the falling clock edge, an nfet joins the ota's first-stage outputs and a transmission gate the ota outputs.
-     - convert at every corner, whose levels 1 and 15 lie 20 mV beyond full scale: TBD_OVER
+     - convert at every corner, whose levels 1 and 15 lie 20 mV beyond full scale. At ss_cold, extracted, the level after the over-range one now reads +1 LSB (static +0.59 LSB, like its neighbours) where it had read +3 LSB.
