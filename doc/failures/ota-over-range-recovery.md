@@ -13,6 +13,6 @@ with no differential drive left xp and xn stayed apart and both outputs fell to 
 (2/0.15 µm) now joins xp and xn, and a transmission gate joins the outputs, while phases' clr is
 high (from the reset closing, about 6 ns into pass 1, to the falling clock edge); the plain reset
 then has the second half of the pass to store the offset. The first residue after an over-range
-conversion is now within 0.1 mV of ideal at ss_cold, and the converter reads at most 1 LSB off at
-every level. The reset load keeps 63.8° at ff_cold, and the clear phase is a new common-mode load
+conversion is now within 0.4 mV of ideal at ss_cold, and the converter reads at most 1 LSB off at
+every level at ss_cold and ff_cold. The reset load keeps 63.8° at ff_cold, and the clear phase is a new common-mode load
 of the loop bench.
