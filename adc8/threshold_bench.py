@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from adc8 import measure
-from adc8.trim_bench import FIRST_SAMPLE, PERIOD, READ_BEFORE_EDGE, Runner
+from adc8.trim_bench import FIRST_SAMPLE, PERIOD, Runner, first_conversion
 
 BRACKET = 1.5e-3           # each side of the nominal threshold, at the input
 STEPS = 5                  # bisections, to 0.094 mV of input
@@ -25,16 +25,7 @@ COLUMNS = ["time", "v(clk)", "v(xadc.dhi)", "v(xadc.dlo)", "bus", "residue", "v(
 def first_reading(path):
     """d1 and the held value of the conversion that samples at the first edge after reset."""
     table = measure.read_table(path, COLUMNS)
-    time = table["time"]
-    level = float(np.median(table["v(vdd)"])) / 2
-    edges = measure.crossings(time, table["v(clk)"], level)
-    first = int(np.argmin(np.abs(edges - FIRST_SAMPLE)))
-    if abs(edges[first] - FIRST_SAMPLE) > PERIOD / 4 or first + 2 >= len(edges):
-        raise ValueError(f"{path}: the conversion's clock edges are missing")
-
-    def read(name, edge):
-        return float(np.interp(edges[edge] - READ_BEFORE_EDGE, time, table[name]))
-
+    edges, first, level, read = first_conversion(path, table, 2)
     decision = int(read("v(xadc.dhi)", first + 2) > level) - int(read("v(xadc.dlo)", first + 2) > level)
     return decision, read("bus", first + 1), table, edges, first, level
 

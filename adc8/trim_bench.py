@@ -74,18 +74,27 @@ wrdata trim.dat v(clk) v(xadc.dhi) v(xadc.dlo) bus residue v(vd) v(vdd) v(valid)
 """
 
 
-def offset_from_run(path):
-    """Offset of the first conversion in a run's data, in LSB, with its held value and residues."""
-    table = measure.read_table(path, COLUMNS)
+def first_conversion(path, table, passes):
+    """Clock edges of a run, the index of the first conversion's sampling edge, the logic level,
+    and a reader of any column just before a given edge. The record must hold that many passes."""
     time = table["time"]
     level = float(np.median(table["v(vdd)"])) / 2
     edges = measure.crossings(time, table["v(clk)"], level)
     first = int(np.argmin(np.abs(edges - FIRST_SAMPLE)))
-    if abs(edges[first] - FIRST_SAMPLE) > PERIOD / 4 or first + 3 >= len(edges):
+    if abs(edges[first] - FIRST_SAMPLE) > PERIOD / 4 or first + passes >= len(edges):
         raise ValueError(f"{path}: the conversion's clock edges are missing")
 
     def read(name, edge):
         return float(np.interp(edges[edge] - READ_BEFORE_EDGE, time, table[name]))
+
+    return edges, first, level, read
+
+
+def offset_from_run(path):
+    """Offset of the first conversion in a run's data, in LSB, with its held value and residues."""
+    table = measure.read_table(path, COLUMNS)
+    time = table["time"]
+    edges, first, level, read = first_conversion(path, table, 3)
 
     # d1 and d2 sit in the phases register at the edges that start passes 3 and 4
     for edge in (first + 2, first + 3):
