@@ -112,7 +112,13 @@ class Runner:
         self.folder = Path(folder)
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
+        # ngspice lowers the case of the path in sim_args, so each run folder links the logic's
+        # image under a plain relative name.
+        self.logic = self.root / "build" / "rtl" / "adc8_logic.vvp"
         top = (self.root / "spice" / "adc8.spice").read_text()
+        top = top.replace("$ROOT/build/rtl/adc8_logic.vvp", f"./{self.logic.name}")
+        if "$ROOT" in top.split(".model logic ")[-1].split("\n")[0]:
+            raise ValueError("spice/adc8.spice names the logic image under another path")
         self.top = top.replace("$ROOT", str(self.root))
 
     def run(self, name, code, temp, vdd, vin=0.0, stop=STOP):
@@ -126,6 +132,9 @@ class Runner:
                            stop=f"{stop * 1e9:.1f}n")
         (folder / "run.sp").write_text(deck)
         (folder / ".spiceinit").write_text(SPICEINIT)
+        link = folder / self.logic.name
+        link.unlink(missing_ok=True)
+        link.symlink_to(self.logic)
         env = dict(os.environ, ROOT=str(self.root), SPICE_USERINIT_DIR=str(folder))
         log = folder / "run.log"
         with open(log, "w") as handle:
