@@ -76,7 +76,7 @@ The first converter's netlists, benches, post scripts and one CI log were read a
    * - Noise integrated from 1 kHz only and read on the bus.
      - moderate
      - The band starts at 1 Hz (a 1 s record, longer than the code-density record), and the residue's sampling noise is read across pair B, top plates less bottom plates.
-     - Row noise: 0.113 LSB rms at ss_hot on the schematic, 0.115 LSB rms with the ota and mdac extracted. The hot, low-capacitance crossing (ss, 1.71 V, 100 C, low RC) gave 0.132 LSB rms (crossings note).
+     - Row noise: 0.113 LSB rms at ss_hot on the schematic, and 0.115 LSB rms at worst (ff_cold) with the ota and mdac extracted. The hot, low-capacitance crossing (ss, 1.71 V, 100 C, low RC) gave 0.132 LSB rms (crossings note).
    * - Untrimmed offset against the trim reach: mean -0.76 LSB and sigma near 2.0 LSB put -3 sigma at -6.75 LSB against a reach of about +-6.6 LSB.
      - minor now
      - Input pair 32/1 and folding sinks 24/4 (ota offset 4.3 to 2.9 mV rms over 100 ota seeds); trim master 26 fingers to keep 0.40 LSB a step.
