@@ -62,6 +62,7 @@ xlv valid 0 0 vdd vdd ncv sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+set xtrtol={trtol}
 option klu
 tran 0.5n {stop}
 let bus = v(xadc.xcore.sbp) - v(xadc.xcore.sbn)
@@ -106,9 +107,17 @@ def offset_from_run(path):
     return measure.residue_offset_lsb(held, *residues, vin), held, residues
 
 
+# XSPICE cuts ngspice's truncation-error tolerance trtol from 7 to 1 when the logic's A device is
+# in the deck. The trim runs take 7 back, which halves their time: at zero input their offsets
+# agree with trtol = 1 within 0.005 LSB (failure note "The converter's time step"). A held input
+# away from zero is up to 0.35 mV less accurate at 7, so a bench that reads one runs at 1.
+TRIM_TRTOL = 7
+
+
 class Runner:
-    def __init__(self, root, folder):
+    def __init__(self, root, folder, trtol=TRIM_TRTOL):
         self.root = Path(root)
+        self.trtol = int(trtol)
         self.folder = Path(folder)
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
@@ -128,7 +137,7 @@ class Runner:
         trim_sources = "\n".join(
             f"vtrim{bit} trim{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(trim.pins(code)))
         deck = DECK.format(name=name, code=code, temp=temp, vdd=vdd, header=self.header, netlist=self.netlist,
-                           top=self.top, trim_sources=trim_sources, vin=f"{vin:.9g}",
+                           top=self.top, trtol=self.trtol, trim_sources=trim_sources, vin=f"{vin:.9g}",
                            stop=f"{stop * 1e9:.1f}n")
         (folder / "run.sp").write_text(deck)
         (folder / ".spiceinit").write_text(SPICEINIT)

@@ -64,6 +64,9 @@ xlv valid 0 0 vdd vdd ncv sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+* XSPICE would cut trtol to 1 for the logic's A device; 3 halves the run and keeps every level's
+* static error within 0.075 LSB of trtol = 1 (failure note "The converter's time step").
+set xtrtol=3
 option klu
 tran 0.5n 7700n
 let residue = v(xadc.xcore.outp) - v(xadc.xcore.outn)
