@@ -52,7 +52,7 @@ build/rtl/adc8_logic.vvp: rtl/adc8_sequencer.sv rtl/adc8_correction.sv rtl/adc8_
 # CONVERTER AT TYPICAL
 convert: all deps
 	signoff sim signoff/adc8.toml convert --corner tt
-	@grep -h '^sample' build/signoff/adc8.sim.convert/spec/convert/tt/post.log
+	@grep -h '^sample\|^model sample\|_lsb = ' build/signoff/adc8.sim.convert/spec/convert/tt/command.log
 
 test: all deps
 	$(PYTHON) -m pytest -q tests

@@ -58,8 +58,7 @@ def bisect(decide, low, high):
 def main():
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
-    # The held input lies 125 mV from zero, where only XSPICE's trtol of 1 keeps it to 0.02 mV.
-    runner = Runner(Path.cwd(), os.environ["SIGNOFF_DIR"], trtol=1)
+    runner = Runner(Path.cwd(), os.environ["SIGNOFF_DIR"])
     errors, distances = [], []
     for sign, label in ((1, "upper"), (-1, "lower")):
         held = {}

@@ -108,10 +108,10 @@ def offset_from_run(path):
 
 
 # XSPICE cuts ngspice's truncation-error tolerance trtol from 7 to 1 when the logic's A device is
-# in the deck. The trim runs take 7 back, which halves their time: at zero input their offsets
-# agree with trtol = 1 within 0.005 LSB (failure note "The converter's time step"). A held input
-# away from zero is up to 0.35 mV less accurate at 7, so a bench that reads one runs at 1.
-TRIM_TRTOL = 7
+# in the deck. These runs take 3, as the convert deck does, which saves a third of their time and
+# keeps a held input within 0.1 mV. At 7 the phases register of one ss sample stepped to pass 2 in
+# the middle of pass 1 (failure note "The converter's time step").
+TRIM_TRTOL = 3
 
 
 class Runner:
@@ -176,8 +176,13 @@ def main(argv=None):
         print(f"untrimmed_lsb = {runner.offset(0, corner_temp, corner_vdd):.4f}")
         return 0
 
-    code, measured = trim.search(lambda c: runner.offset(c, TESTER_TEMP, TESTER_VDD))
-    print(f"tester search: code {code:+d}")
+    try:
+        code, measured = trim.search(lambda c: runner.offset(c, TESTER_TEMP, TESTER_VDD))
+        print(f"tester search: code {code:+d}")
+    except trim.TrimError as error:
+        # The tester would reject the part; its best code is still judged at the corner.
+        code, measured = error.code, error.measured
+        print(f"tester search: {error}")
 
     at_tester = (corner_temp, corner_vdd) == (TESTER_TEMP, TESTER_VDD)
     if at_tester and code in measured:

@@ -41,6 +41,7 @@ module adc8_lane #(
   ) analog (
     .clk    (clk),
     .vin    (vin),
+    .slope  (0.0),
     .pass1  (pass1),
     .parity (parity),
     .last   (last),

@@ -1,3 +1,7 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -73,7 +77,8 @@ def test_search_converges_from_either_sign(offset, step):
     measure_offset, calls = linear_part(offset, step)
     code, measured = trim.search(measure_offset)
     assert abs(offset + step * code) <= abs(step) / 2 + 1e-9
-    assert sorted(calls) == [-15, 0, 15]
+    assert calls[:3] == [0, 15, -15] and len(calls) <= 4 and len(set(calls)) == len(calls)
+    assert list(measured) == calls
     assert measured[0] == offset
 
 
@@ -85,11 +90,14 @@ def test_search_uses_the_half_of_the_range_it_moves_into():
     assert code == -5
 
 
-def test_search_clamps_beyond_reach():
-    measure_offset, _ = linear_part(9.0, 0.4)
-    assert trim.search(measure_offset)[0] == -15
-    measure_offset, _ = linear_part(-9.0, 0.4)
-    assert trim.search(measure_offset)[0] == 15
+def test_search_reports_a_part_beyond_reach_with_the_end_code():
+    for offset, end in ((9.0, -15), (-9.0, 15)):
+        measure_offset, calls = linear_part(offset, 0.4)
+        with pytest.raises(trim.TrimError, match="outside the reach") as caught:
+            trim.search(measure_offset)
+        assert caught.value.code == end
+        assert caught.value.offset == pytest.approx(offset + 0.4 * end)
+        assert sorted(calls) == [-15, 0, 15]
 
 
 def test_search_refuses_a_trim_that_does_not_move_or_folds():
@@ -97,6 +105,142 @@ def test_search_refuses_a_trim_that_does_not_move_or_folds():
         trim.search(lambda code: 1.0)
     with pytest.raises(ValueError):
         trim.search(lambda code: 1.0 + 0.01 * code * code)
+
+
+# SIMULATED PART
+DESIGN_STEP = 0.43
+UNTRIMMED = [-6.2, -3.1, -0.3, 0.2, 2.9, 6.1]
+
+
+class Part:
+    """Offset against trim code, with a magnitude shortfall from code 8 up, a bow and reading noise."""
+
+    def __init__(self, untrimmed, step, carry=0.0, bow=0.0, noise=0.0, seed=5):
+        self.untrimmed, self.step, self.carry, self.bow, self.noise = untrimmed, step, carry, bow, noise
+        self.rng = np.random.default_rng(seed)
+        self.calls = []
+
+    def true(self, code):
+        sign = float(np.sign(code))
+        magnitude = abs(code) / trim.STEPS
+        shortfall = self.carry if abs(code) >= 8 else 0.0
+        return (self.untrimmed + self.step * code - sign * np.sign(self.step) * shortfall
+                + sign * 4 * self.bow * magnitude * (1 - magnitude))
+
+    def __call__(self, code):
+        self.calls.append(code)
+        return self.true(code) + self.noise * self.rng.standard_normal()
+
+    def nearest(self):
+        return min(range(-trim.STEPS, trim.STEPS + 1), key=lambda code: abs(self.true(code)))
+
+
+def check_converged(part, code, measured, calls=4):
+    assert list(measured) == part.calls and len(set(part.calls)) == len(part.calls)
+    assert len(part.calls) <= calls
+    assert abs(measured[code]) <= trim.TOLERANCE_LSB
+    assert measured[code] == min(measured.values(), key=abs)
+
+
+@pytest.mark.parametrize("untrimmed, expected", [(-6.2, 14), (-3.1, 7), (-0.3, 1), (0.2, 0), (2.9, -7), (6.1, -14)])
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_design_step_lands_on_the_known_code(untrimmed, expected, polarity):
+    part = Part(untrimmed, polarity * DESIGN_STEP)
+    code, measured = trim.search(part)
+    check_converged(part, code, measured)
+    assert code == polarity * expected
+
+
+@pytest.mark.parametrize("untrimmed", UNTRIMMED)
+@pytest.mark.parametrize("step", [0.9 * DESIGN_STEP, 1.1 * DESIGN_STEP, -0.9 * DESIGN_STEP, -1.1 * DESIGN_STEP])
+def test_step_ten_percent_off_lands_on_the_nearest_code(untrimmed, step):
+    part = Part(untrimmed, step)
+    code, measured = trim.search(part)
+    check_converged(part, code, measured)
+    assert code == part.nearest()
+    assert abs(part.true(code)) <= abs(step) / 2 + 1e-9 or abs(code) == trim.STEPS
+
+
+@pytest.mark.parametrize("untrimmed", UNTRIMMED)
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_step_error_at_the_magnitude_carry(untrimmed, polarity):
+    # codes 8 and up inject 0.6 LSB less than the line, so the step from 7 to 8 turns back
+    part = Part(untrimmed, polarity * DESIGN_STEP, carry=0.6)
+    assert part.true(polarity * 8) < part.true(polarity * 7)
+    code, measured = trim.search(part)
+    check_converged(part, code, measured, calls=4 + trim.MAX_NEIGHBOURS)
+    assert abs(part.true(code)) <= trim.TOLERANCE_LSB
+
+
+@pytest.mark.parametrize("untrimmed", UNTRIMMED)
+@pytest.mark.parametrize("polarity", [1, -1])
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_reading_noise(untrimmed, polarity, seed):
+    part = Part(untrimmed, polarity * DESIGN_STEP, noise=0.05, seed=seed)
+    code, measured = trim.search(part)
+    check_converged(part, code, measured, calls=4 + trim.MAX_NEIGHBOURS)
+    assert abs(part.true(code)) <= trim.TOLERANCE_LSB + 4 * 0.05
+    assert abs(code - part.nearest()) <= 1
+
+
+@pytest.mark.parametrize("untrimmed, expected", [(-3.225, 5), (-2.0, 3)])
+def test_neighbours_correct_an_estimate_off_the_line(untrimmed, expected):
+    # the bow lifts mid-range codes by up to 1.5 LSB, so the line's estimate misses by up to three codes
+    part = Part(untrimmed, DESIGN_STEP, bow=1.5)
+    code, measured = trim.search(part)
+    check_converged(part, code, measured, calls=4 + trim.MAX_NEIGHBOURS)
+    assert code == expected
+    assert part.calls[4:] == list(range(part.calls[3] - 1, expected - 1, -1))
+
+
+def test_neighbours_stop_after_their_bound():
+    part = Part(-3.225, DESIGN_STEP, bow=2.0)
+    with pytest.raises(trim.TrimError, match="no code within") as caught:
+        trim.search(part)
+    assert len(part.calls) == 4 + trim.MAX_NEIGHBOURS
+    assert caught.value.code == part.calls[-1]
+    assert abs(caught.value.offset) > trim.TOLERANCE_LSB
+
+
+@pytest.mark.parametrize("untrimmed", [9.0, -9.0])
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_part_outside_the_reach_raises_with_the_best_code(untrimmed, polarity):
+    part = Part(untrimmed, polarity * DESIGN_STEP, noise=0.05)
+    with pytest.raises(trim.TrimError, match="outside the reach") as caught:
+        trim.search(part)
+    end = -int(np.sign(untrimmed)) * polarity * trim.STEPS
+    assert caught.value.code == end
+    assert caught.value.offset == pytest.approx(untrimmed - np.sign(untrimmed) * 15 * DESIGN_STEP, abs=0.2)
+    assert f"best code {end:+d} at {caught.value.offset:+.3f} LSB" in str(caught.value)
+    assert len(part.calls) == 3
+
+
+def test_gap_at_the_carry_raises():
+    # codes 8 and up inject 1.2 LSB more than the line, so no code lands near -3.8 LSB
+    part = Part(-3.8, DESIGN_STEP, carry=-1.2)
+    with pytest.raises(trim.TrimError, match="steps over") as caught:
+        trim.search(part)
+    assert caught.value.code == 7
+    assert caught.value.offset == pytest.approx(-3.8 + 7 * DESIGN_STEP)
+
+
+@pytest.mark.parametrize("untrimmed", [2.0, -0.2])
+def test_trim_that_does_not_move_raises(untrimmed):
+    part = Part(untrimmed, 0.0, noise=0.05)
+    with pytest.raises(trim.TrimError, match="does not move") as caught:
+        trim.search(part)
+    assert list(caught.value.measured) == part.calls
+    assert len(part.calls) == 3
+
+
+def test_trim_with_one_dead_polarity_raises():
+    with pytest.raises(trim.TrimError, match="does not move"):
+        trim.search(lambda code: 2.0 + DESIGN_STEP * max(code, 0))
+
+
+def test_trim_that_folds_raises():
+    with pytest.raises(trim.TrimError, match="not monotonic"):
+        trim.search(lambda code: 1.0 + 0.02 * code * code)
 
 
 # OFFSET FROM THE FIRST RESIDUES
@@ -178,3 +322,130 @@ def test_tester_trim_converges_from_either_sign(offset_lsb, step_lsb):
     assert abs(offset_lsb + step_lsb * code) <= abs(step_lsb) / 2 + 0.05
     assert abs(final) <= abs(step_lsb) / 2 + 0.1
     assert measured[0] == pytest.approx(offset_lsb, abs=0.1)
+
+
+# COMMAND LINE
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "trim"
+
+
+def write_record(path, convert, codes):
+    """A tester record of the full staircase at each trim code, one conversion a row."""
+    lines = [",".join(trim.HEADER)]
+    for code in codes:
+        for level in trim.STAIRCASE_LSB:
+            lines += [f"{code},{level:g},{value}" for value in convert(code, level, trim.CONVERSIONS)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def logged_record(path, offset_lsb, step_lsb):
+    """The record a tester leaves after the procedure on a simulated converter, and its result."""
+    convert = noisy_converter(offset_lsb, step_lsb, 0.2)
+    tried = []
+
+    def logging(code, level, count):
+        if code not in tried:
+            tried.append(code)
+        return convert(code, level, count)
+    try:
+        result = trim.tester_trim(logging)
+    except trim.TrimError as error:
+        result = error
+    noisy = noisy_converter(offset_lsb, step_lsb, 0.2)
+    return write_record(path, noisy, tried), result
+
+
+def run_main(capsys, *argv):
+    status = trim.main([str(arg) for arg in argv])
+    out, err = capsys.readouterr()
+    return status, out, err
+
+
+@pytest.mark.parametrize("offset_lsb, step_lsb, expected", [(-3.1, 0.43, 7), (2.9, -0.43, 7), (0.2, 0.43, 0),
+                                                            (6.1, 0.43, -14), (-5.4, -0.387, -14)])
+def test_command_line_replays_a_tester_record(tmp_path, capsys, offset_lsb, step_lsb, expected):
+    record, (code, final, measured) = logged_record(tmp_path / "part.csv", offset_lsb, step_lsb)
+    status, out, err = run_main(capsys, record)
+    assert (status, err) == (0, "")
+    lines = out.splitlines()
+    assert lines[-1] == f"chosen code {expected:+d} offset {final:+.3f} LSB"
+    assert code == expected
+    assert lines[:-1] == [f"code {tried:+d} offset {value:+.3f} LSB" for tried, value in measured.items()]
+    assert abs(final) <= trim.TOLERANCE_LSB
+
+
+def test_command_line_takes_the_codes_it_needs_from_a_full_record(tmp_path, capsys):
+    record = write_record(tmp_path / "part.csv", noisy_converter(-2.5, 0.43, 0.2), range(-15, 16))
+    status, out, err = run_main(capsys, record)
+    assert (status, err) == (0, "")
+    assert out.splitlines()[-1].startswith("chosen code +6 offset ")
+    assert len(out.splitlines()) == 5
+
+
+def test_command_line_runs_as_a_module(tmp_path):
+    record, (code, final, _) = logged_record(tmp_path / "part.csv", 1.7, 0.43)
+    done = subprocess.run([sys.executable, "-m", "adc8.trim", str(record)], cwd=ROOT, capture_output=True, text=True)
+    assert (done.returncode, done.stderr) == (0, "")
+    assert done.stdout.splitlines()[-1] == f"chosen code {code:+d} offset {final:+.3f} LSB"
+
+
+def test_command_line_names_the_best_code_of_a_part_it_cannot_trim(tmp_path, capsys):
+    record, error = logged_record(tmp_path / "part.csv", 9.0, 0.43)
+    assert isinstance(error, trim.TrimError) and error.code == -15
+    status, out, err = run_main(capsys, record)
+    assert status == 1 and out == ""
+    assert err.splitlines()[-1].endswith(f"cannot trim, the offset is outside the reach of the trim, "
+                                         f"best code -15 at {error.offset:+.3f} LSB")
+    tried = [f"code {code:+d} offset {value:+.3f} LSB" for code, value in error.measured.items()]
+    assert err.splitlines()[:-1] == tried
+    assert error.measured[0] == pytest.approx(9.0, abs=0.2)
+
+
+def test_command_line_fails_on_a_code_the_record_lacks(tmp_path, capsys):
+    record = write_record(tmp_path / "part.csv", noisy_converter(-3.1, 0.43, 0.2), [0, 15, -15])
+    status, out, err = run_main(capsys, record)
+    assert (status, out) == (2, "")
+    assert "asks for trim code +7, which the record does not hold" in err
+
+
+def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
+    status, out, err = run_main(capsys, tmp_path / "absent.csv")
+    assert (status, out) == (2, "")
+    assert "cannot read the record (No such file or directory)" in err
+
+
+@pytest.mark.parametrize("name, message", [
+    ("short.csv", "trim code +0 has 9 conversions at level -15.25 LSB, fewer than 16"),
+    ("garbled.csv", "line 21: '15,-15.75,1l8' does not read as integer, number, integer"),
+])
+def test_command_line_fails_on_a_committed_bad_record(capsys, name, message):
+    status, out, err = run_main(capsys, CASES / name)
+    assert (status, out) == (2, "")
+    assert err == f"{CASES / name}: {message}\n"
+
+
+def garble(lines, index, text):
+    return lines[:index] + [text] + lines[index + 1:]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: lines[1:], "the first line must be the header"),
+    (lambda lines: garble(lines, 5, "0,-16,256"), "line 6: code 256 is outside 0..255"),
+    (lambda lines: garble(lines, 5, "0,-16,-1"), "line 6: code -1 is outside 0..255"),
+    (lambda lines: garble(lines, 5, "16,-16,112"), "line 6: trim code 16 is outside +-15"),
+    (lambda lines: garble(lines, 5, "0,-16.1,112"), "line 6: level -16.1 LSB is not on the staircase"),
+    (lambda lines: garble(lines, 5, "0,nan,112"), "line 6: level nan LSB is not on the staircase"),
+    (lambda lines: garble(lines, 5, "0,-16,112.0"), "line 6: '0,-16,112.0' does not read"),
+    (lambda lines: garble(lines, 5, "0,-16"), "line 6: 2 fields, expected 3"),
+    (lambda lines: lines[:5] + lines[6:], "trim code +0 has 15 conversions at level -16 LSB, fewer than 16"),
+    (lambda lines: [line for line in lines if not line.startswith("15,0,")],
+     "trim code +15 has 0 conversions at level 0 LSB, fewer than 16"),
+    (lambda lines: lines[:1], "the record holds no conversions"),
+])
+def test_command_line_fails_on_a_short_or_garbled_record(tmp_path, capsys, edit, message):
+    record = write_record(tmp_path / "part.csv", noisy_converter(-3.1, 0.43, 0.2), [0, 15, -15, 7])
+    record.write_text("\n".join(edit(record.read_text().splitlines())) + "\n")
+    status, out, err = run_main(capsys, record)
+    assert (status, out) == (2, "")
+    assert err.startswith(f"{record}: {message}")

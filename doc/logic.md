@@ -72,16 +72,7 @@ d_cosim starts every input of the Verilog at 0, so the logic is in reset at time
 
 ## Model
 
-model/adc8_model.sv is a real-number model of the analog side for the logic bench. It follows the sequencer outputs as phases would: it registers them 5.5 ns after each edge, holds the input at the edge after pass 8, strobes the comparators 1 ns after each edge on whatever drives the sample bus, and builds each residue from the pair that sampled in the pass before. A sequencing error in the logic therefore shows up as wrong codes.
-
-| parameter | default | meaning |
-|---|---|---|
-| VREF | 0.5 V | reference |
-| HOLD_GAIN, HOLD_OFFSET | 0.997, 0 V | track-and-hold gain and offset |
-| STAGE_GAIN, STAGE_OFFSET | 1.0, 0 V | residue r = G·(2v − d·Vref) + offset |
-| SETTLE_TAU | 4 ns | single-pole settling of the OTA output |
-| HIGH_OFFSET, LOW_OFFSET | +30 mV, −30 mV | offsets of the two comparators |
-| STROBE_DELAY, REGISTER_DELAY | 1 ns, 5.5 ns | comparator strobe and phases register after the edge |
+model/adc8_model.sv is the real-number model of the analog side, described in the document "Real-number model". It follows the sequencer outputs as phases would: it registers them 5.5 ns after each edge, holds the input at the edge after pass 8, strobes the comparators 1 ns after each edge on whatever drives the sample bus, and builds each residue from the pair that sampled in the pass before. A sequencing error in the logic therefore shows up as wrong codes. The logic bench sets only the hold gain and the comparator offsets of each lane, through the module parameters HOLD_GAIN, HIGH_OFFSET and LOW_OFFSET, and leaves the rest ideal.
 
 ## Verification
 

@@ -2,7 +2,7 @@
 
 The trim injects a current into the first-stage nodes of the ota. trim4 gives the polarity and
 trim3..0 the magnitude, and 00000 injects nothing. One step moves the converter offset by about
-0.4 LSB (0.82 mV at the ota input at tt, which reaches the converter input as Vos/β). The unit current is
+0.43 LSB (0.82 mV at the ota input at tt, which reaches the converter input as Vos/β). The unit current is
 vocm across a res_high_po string matched to the bias resistor, so the step holds over temperature.
 The code is set once, on the tester at 27 °C and 1.8 V, and the part then runs with it at every
 supply and temperature.
@@ -15,23 +15,67 @@ adc8/trim.py holds the procedure as the tester runs it.
    steps, take 16 conversions a level, and find the input at which half of the codes reach 128.
    The offset is how far that transition lies below zero.
 2. Treat each half of the trim range as a straight line through the code-0 offset and the offset
-   at its end, and take the code nearest zero offset on the half that moves toward zero. Codes
-   beyond the reach clamp at ±15.
-3. Measure the offset once more at the chosen code and log it with the three search points.
+   at its end, and measure the code that the line puts nearest zero offset on the half that moves
+   toward zero. Codes beyond the reach clamp at ±15.
+3. If that offset is outside ±0.5 LSB, measure the next code toward zero offset, in the direction
+   the line gives, for up to three codes. The walk stops at the first offset inside ±0.5 LSB.
+4. Take the measured code with the smallest offset.
 
 The search needs no sign convention for the trim, so it converges from offsets of either sign
-and with either polarity of the injection. A trim that does not move the offset, or moves it the
-same way at both ends, stops the procedure with an error.
+and with either polarity of the injection. The line lands within half a step on a trim that is
+straight, whatever its step, so a typical part costs four offsets. The walk is needed only where
+the trim bends, for example at a step error at the magnitude carry between codes 7 and 8, which
+the line spreads over the whole half.
 
-| step | conversions | time at 2 MS/s |
+A part that cannot be trimmed stops the procedure with a TrimError, which names the best code
+measured and its offset. This happens when:
+
+- either half moves the offset by less than 1 LSB (the trim does not move),
+- the two halves move it in opposite directions (the trim is not monotonic),
+- the walk reaches ±15 outside ±0.5 LSB (the offset is outside the reach),
+- two neighbouring codes lie on either side of the band (the trim steps over it),
+- three neighbours pass without an offset inside ±0.5 LSB.
+
+| step | offsets | conversions | time at 2 MS/s |
+|---|---|---|---|
+| one offset (129 levels of 16) | 1 | 2064 | 1.0 ms |
+| typical part | 4 | 8256 | 4.1 ms |
+| longest walk | 7 | 14448 | 7.2 ms |
+
+## Command line
+
+`python3 -m adc8.trim RECORD` replays the procedure on a tester record. It prints each code tried
+with its offset in the order measured, then the chosen code, on stdout:
+
+```
+code +0 offset -3.083 LSB
+code +15 offset +3.292 LSB
+code -15 offset -9.562 LSB
+code +7 offset -0.100 LSB
+chosen code +7 offset -0.100 LSB
+```
+
+The record is CSV with the header line `trim_code,level_lsb,code` and one conversion a row, in
+any order. Every trim code in the record must have at least 16 conversions at each of the 129
+staircase levels, and all of them are used. A record normally holds only the codes the procedure
+tried, and a code it asks for that the record lacks is an error.
+
+| column | values | content |
 |---|---|---|
-| one offset (129 levels of 16) | 2064 | 1.0 ms |
-| search and check | 8256 | 4.1 ms |
+| trim_code | integer, −15 to +15 | trim code applied |
+| level_lsb | −16 to +16 in steps of 0.25 | DC input in LSB |
+| code | integer, 0 to 255 | output of one conversion |
+
+| exit status | result | output |
+|---|---|---|
+| 0 | part trimmed | codes tried and chosen code on stdout |
+| 1 | part cannot be trimmed | codes tried and the reason with the best code and its offset on stderr |
+| 2 | record missing, short or garbled, or without a code the procedure asks for | message on stderr |
 
 ## Trim bench
 
-The trim bench runs the same search on transistors with fixed-seed mismatch, at most four short
-runs a sample. Each run is the whole converter, comparators and logic included, with a zero input
+The trim bench runs the same search on transistors with fixed-seed mismatch, four short runs a
+typical sample and up to seven where the neighbours are needed, and one more away from the tester. Each run is the whole converter, comparators and logic included, with a zero input
 at 27 °C and 1.8 V and the corner's process. A staircase of codes would take far too long in
 transistors, so the run reads the offset from analog nodes instead:
 
@@ -48,3 +92,5 @@ with a first-cut track-and-hold read +5.276 LSB from the two residues and +5.272
 conversion carried over all eight passes (d1 to d7 at their weights plus r7), both at code 0. The
 equivalence on an ideal stage with known errors is a unit test (tests/test_trim.py). The chosen
 code is then applied at the corner's supply and temperature and the offset measured the same way.
+A sample that the search cannot trim is reported in the bench's log, and its best code is still
+judged at the corner.

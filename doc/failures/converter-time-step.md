@@ -27,10 +27,16 @@ The error at 7 grows with the input (about 0.18% of it), so it is the tracking o
 at the hold edge, not a fixed offset. At zero input it vanishes: three trim samples at tt gave
 offsets of -0.053, +1.044 and -0.141 LSB at trtol = 1 and -0.058, +1.040 and -0.144 LSB at 7.
 
-Fix: the trim runs, whose input is zero, run at trtol = 7, which halves their time. The threshold
-bench, whose held input lies 125 mV from zero, stays at 1. The convert deck runs at 3, chosen on
-the whole stepped input at tt (one run each, extracted ota and mdac; static error of levels 2 to 14
-in LSB):
+Fix: the convert deck, the trim runs and the threshold bench run at trtol = 3. The threshold
+bench's held input lies 125 mV from zero, where 3 keeps it within 0.05 mV, and its distance to the
+trip point is read within its own runs. A first clean-clone run with the trim runs at 7 lost one
+sample: at ss, 27 C and 1.8 V (the tester search of ss_hot sample 4) the phases register stepped
+to the pass-2 configuration 5 ns after the falling clock edge of pass 1, with the ota out of reset
+and pair A still on the bus, so the ota ran to the rail and the bench stopped on a decision at
+zero input. The same deck at trtol = 1, 2 and 3 keeps pass 1 whole and reads an offset of +1.3114,
++1.3115 and +1.3087 LSB. XSPICE's own cut to 1 is there for such digital edges, so 7 is used nowhere. The
+convert deck's setting was chosen on the whole stepped input at tt (one run each, extracted ota
+and mdac; static error of levels 2 to 14 in LSB):
 
 | trtol | analysis time | codes | static error, levels 2 to 14 | worst | power |
 |---|---|---|---|---|---|
@@ -41,4 +47,5 @@ in LSB):
 
 At 2 and 3 each level stays within 0.075 LSB of trtol = 1, which is about how far 1 and 2 differ
 from each other; at 7 one level moves by 0.27 LSB. 3 halves the deck's time and moves the static
-error row's figure by 0.004 LSB, well inside its 1 LSB.
+error row's figure by 0.004 LSB, well inside its 1 LSB. The clean-clone run of the convert deck at
+3 met every converter row at every corner, in 12 minutes a corner with the machine fully loaded.
