@@ -14,8 +14,8 @@ import numpy as np
 from adc8 import measure
 from adc8.trim_bench import FIRST_SAMPLE, PERIOD, Runner, first_conversion
 
-BRACKET = 1.5e-3           # each side of the nominal threshold, at the input
-STEPS = 5                  # bisections, to 0.094 mV of input
+BRACKET = 0.75e-3          # each side of the nominal threshold, at the input
+STEPS = 4                  # bisections, to 0.094 mV of input
 SHORT_STOP = FIRST_SAMPLE + 2 * PERIOD + 2e-9
 FULL_STOP = FIRST_SAMPLE + (measure.LATENCY_EDGES + 1) * PERIOD + 2e-9
 COLUMNS = ["time", "v(clk)", "v(xadc.dhi)", "v(xadc.dlo)", "bus", "residue", "v(vdd)", "v(valid)"] + [

@@ -34,11 +34,12 @@ def search(measure, tolerance=TOLERANCE_LSB):
     """Trim code that brings the offset within tolerance, from as few measurements as it can.
 
     measure(code) returns the converter offset in LSB with that code applied. The offset is
-    taken at codes 0, +15 and -15, and each half of the range is treated as a straight line,
-    so an offset of either sign and a polarity of either sense are found alike. The code that
-    the line puts nearest zero is measured, and if it misses, its neighbours are measured one
-    at a time toward zero offset. Returns (code, {code: offset}) with every offset measured,
-    in the order measured, or raises TrimError.
+    taken at codes 0 and +15, and the + half of the range is treated as a straight line. If
+    that line moves the offset toward zero, the code it puts nearest zero is measured;
+    otherwise the offset is taken at -15 and the same is done on the - half. An offset of
+    either sign and a polarity of either sense are found alike. If the estimate misses, its
+    neighbours are measured one at a time toward zero offset. Returns (code, {code: offset})
+    with every offset measured, in the order measured, or raises TrimError.
     """
     measured = {}
 
@@ -50,21 +51,31 @@ def search(measure, tolerance=TOLERANCE_LSB):
             measured[code] = value
         return measured[code]
 
-    # END POINTS
-    zero, plus, minus = offset(0), offset(STEPS), offset(-STEPS)
-    if min(abs(plus - zero), abs(zero - minus)) < MIN_SPAN_LSB:
-        raise TrimError(f"the trim does not move the offset ({minus:+.3f}, {zero:+.3f}, {plus:+.3f} LSB "
-                        f"at codes -{STEPS}, 0, +{STEPS})", measured)
-    step_plus = (plus - zero) / STEPS
-    step_minus = (zero - minus) / STEPS
-    if (step_plus > 0) != (step_minus > 0):
-        raise TrimError(f"the trim is not monotonic ({minus:+.3f}, {zero:+.3f}, {plus:+.3f} LSB "
-                        f"at codes -{STEPS}, 0, +{STEPS})", measured)
+    # PLUS HALF
+    zero, plus = offset(0), offset(STEPS)
+    if abs(plus - zero) < MIN_SPAN_LSB:
+        raise TrimError(f"the trim does not move the offset ({zero:+.3f}, {plus:+.3f} LSB "
+                        f"at codes 0, +{STEPS})", measured)
+    step = (plus - zero) / STEPS
+    estimate = -zero / step
+
+    # MINUS HALF
+    # Read only when the + half moves the offset away from zero, so a fault confined to the
+    # - half of a part that the + half trims goes unseen. That half is never applied.
+    if estimate <= 0:
+        minus = offset(-STEPS)
+        if abs(zero - minus) < MIN_SPAN_LSB:
+            raise TrimError(f"the trim does not move the offset ({minus:+.3f}, {zero:+.3f} LSB "
+                            f"at codes -{STEPS}, 0)", measured)
+        step_minus = (zero - minus) / STEPS
+        if (step_minus > 0) != (step > 0):
+            raise TrimError(f"the trim is not monotonic ({minus:+.3f}, {zero:+.3f}, {plus:+.3f} LSB "
+                            f"at codes -{STEPS}, 0, +{STEPS})", measured)
+        step = step_minus
+        estimate = -zero / step
 
     # ESTIMATE
-    # Both halves step the same way, so the sign of -zero / step_plus tells which half moves toward zero.
-    step = step_plus if -zero / step_plus > 0 else step_minus
-    code = max(-STEPS, min(STEPS, round(-zero / step)))
+    code = max(-STEPS, min(STEPS, round(estimate)))
     value = offset(code)
 
     # NEIGHBOURS

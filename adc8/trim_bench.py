@@ -64,7 +64,7 @@ xlv valid 0 0 vdd vdd ncv sky130_fd_sc_hd__inv_1
 set num_threads=1
 set xtrtol={trtol}
 option klu
-tran 0.5n {stop}
+tran 2n {stop}
 let bus = v(xadc.xcore.sbp) - v(xadc.xcore.sbn)
 let residue = v(xadc.xcore.outp) - v(xadc.xcore.outn)
 set wr_singlescale

@@ -164,7 +164,7 @@ foreach clock _cmfb1 _cmfb2
       let gain_db = db(tmag[0])
       set wr_singlescale
       set wr_vecnames
-      wrdata loop_dm_$load$clock.dat tmag tph
+      wrdata loop_dm_{$load}{$clock}.dat tmag tph
       echo "pm_dm_deg_$load$clock = $&pm"
       let ugf_mhz = ugf_dm/1e6
       echo "ugf_dm_mhz_$load$clock = $&ugf_mhz"

@@ -33,7 +33,7 @@ The plan was reviewed once before design work, by readers who had only the speci
      - rows ota_tail_headroom (at least 50 mV) and ota_gm1_spread (at most 10%) from the ota_open sweep of the input common mode from 0.35 to 0.65 V at ss_cold; loop and settle at ss_cold.
    * - CI run time: the bench ceilings add to 160 to 213 CPU-minutes with a 2-minute trim search a sample.
      - minor
-     - Trim search in at most four short runs a sample (codes 0, +15 and -15, then the chosen code).
+     - Trim search in three short runs for a typical sample (codes 0 and +15, then the estimate), four when the offset needs the other half of the trim (code -15 too), and more only where neighbours are checked.
      - Each deck prints its ngspice analysis time (rusage), the trim bench prints the CPU time of its runs, and .ci/run prints its wall time.
    * - Cs/Cf matching understated: the kit's MIM matching gives 3 sigma near 0.18%, not 0.05%, and DNL near 0.35 LSB.
      - minor

@@ -71,39 +71,66 @@ def linear_part(offset, step):
     return measure_offset, calls
 
 
+def straight_calls(offset, step):
+    """Codes read on a straight trim: 0 and +15, -15 when the + half moves the offset away from
+    zero, then the code nearest zero unless it is one of those."""
+    nearest = max(-trim.STEPS, min(trim.STEPS, round(-offset / step)))
+    calls = [0, trim.STEPS] if offset * step < 0 else [0, trim.STEPS, -trim.STEPS]
+    return calls + [nearest] * (nearest not in calls)
+
+
 @pytest.mark.parametrize("offset", [-5.9, -2.3, -0.1, 0.0, 0.3, 2.9, 5.9])
 @pytest.mark.parametrize("step", [0.4, -0.4, 0.395])
 def test_search_converges_from_either_sign(offset, step):
     measure_offset, calls = linear_part(offset, step)
     code, measured = trim.search(measure_offset)
     assert abs(offset + step * code) <= abs(step) / 2 + 1e-9
-    assert calls[:3] == [0, 15, -15] and len(calls) <= 4 and len(set(calls)) == len(calls)
+    assert calls == straight_calls(offset, step)
     assert list(measured) == calls
     assert measured[0] == offset
 
 
+@pytest.mark.parametrize("offset, step, calls, expected", [
+    (-2.3, 0.4, [0, 15, 6], 6), (2.3, -0.4, [0, 15, 6], 6),
+    (2.3, 0.4, [0, 15, -15, -6], -6), (-2.3, -0.4, [0, 15, -15, -6], -6),
+    (-0.1, 0.4, [0, 15], 0), (0.0, 0.4, [0, 15, -15], 0),
+])
+def test_search_reads_the_minus_half_only_when_the_plus_half_moves_away(offset, step, calls, expected):
+    measure_offset, tried = linear_part(offset, step)
+    assert trim.search(measure_offset)[0] == expected
+    assert tried == calls
+
+
 def test_search_uses_the_half_of_the_range_it_moves_into():
-    # the negative codes step twice as hard as the positive ones
-    def measure_offset(code):
+    # one half steps twice as hard as the other
+    calls = []
+
+    def minus_hard(code):
+        calls.append(code)
         return 2.0 + (0.2 * code if code > 0 else 0.4 * code)
-    code, _ = trim.search(measure_offset)
-    assert code == -5
+    assert trim.search(minus_hard)[0] == -5
+    assert calls == [0, 15, -15, -5]
+
+    def plus_hard(code):
+        return -2.0 + (0.4 * code if code > 0 else 0.2 * code)
+    code, measured = trim.search(plus_hard)
+    assert code == 5 and list(measured) == [0, 15, 5]
 
 
 def test_search_reports_a_part_beyond_reach_with_the_end_code():
-    for offset, end in ((9.0, -15), (-9.0, 15)):
+    for offset, end, tried in ((9.0, -15, [0, 15, -15]), (-9.0, 15, [0, 15])):
         measure_offset, calls = linear_part(offset, 0.4)
         with pytest.raises(trim.TrimError, match="outside the reach") as caught:
             trim.search(measure_offset)
         assert caught.value.code == end
         assert caught.value.offset == pytest.approx(offset + 0.4 * end)
-        assert sorted(calls) == [-15, 0, 15]
+        assert calls == tried
 
 
 def test_search_refuses_a_trim_that_does_not_move_or_folds():
-    with pytest.raises(ValueError):
+    with pytest.raises(trim.TrimError, match="does not move"):
         trim.search(lambda code: 1.0)
-    with pytest.raises(ValueError):
+    with pytest.raises(trim.TrimError, match="not monotonic"):
         trim.search(lambda code: 1.0 + 0.01 * code * code)
 
 
@@ -134,21 +161,39 @@ class Part:
     def nearest(self):
         return min(range(-trim.STEPS, trim.STEPS + 1), key=lambda code: abs(self.true(code)))
 
+    def needs_minus(self):
+        """The + half moves this part's offset away from zero."""
+        return self.untrimmed * self.step > 0
 
-def check_converged(part, code, measured, calls=4):
-    assert list(measured) == part.calls and len(set(part.calls)) == len(part.calls)
-    assert len(part.calls) <= calls
+
+def check_converged(part, code, measured, neighbours=0):
+    """0 and +15, then -15 only for a part that needs it, the estimate and at most the neighbours allowed."""
+    calls = part.calls
+    assert list(measured) == calls and len(set(calls)) == len(calls)
+    if part.needs_minus():
+        assert calls[:3] == [0, trim.STEPS, -trim.STEPS]
+        assert all(tried <= 0 for tried in calls[2:])
+        assert len(calls) <= 4 + neighbours
+    else:
+        assert calls[:2] == [0, trim.STEPS]
+        assert all(tried >= 0 for tried in calls)
+        assert len(calls) <= 3 + neighbours
     assert abs(measured[code]) <= trim.TOLERANCE_LSB
     assert measured[code] == min(measured.values(), key=abs)
 
 
-@pytest.mark.parametrize("untrimmed, expected", [(-6.2, 14), (-3.1, 7), (-0.3, 1), (0.2, 0), (2.9, -7), (6.1, -14)])
-@pytest.mark.parametrize("polarity", [1, -1])
-def test_design_step_lands_on_the_known_code(untrimmed, expected, polarity):
+@pytest.mark.parametrize("untrimmed, polarity, calls, expected", [
+    (-6.2, 1, [0, 15, 14], 14), (-3.1, 1, [0, 15, 7], 7), (-0.3, 1, [0, 15, 1], 1),
+    (0.2, 1, [0, 15, -15], 0), (2.9, 1, [0, 15, -15, -7], -7), (6.1, 1, [0, 15, -15, -14], -14),
+    (-6.2, -1, [0, 15, -15, -14], -14), (-3.1, -1, [0, 15, -15, -7], -7), (-0.3, -1, [0, 15, -15, -1], -1),
+    (0.2, -1, [0, 15], 0), (2.9, -1, [0, 15, 7], 7), (6.1, -1, [0, 15, 14], 14),
+])
+def test_design_step_lands_on_the_known_code(untrimmed, polarity, calls, expected):
     part = Part(untrimmed, polarity * DESIGN_STEP)
     code, measured = trim.search(part)
     check_converged(part, code, measured)
-    assert code == polarity * expected
+    assert code == expected
+    assert part.calls == calls
 
 
 @pytest.mark.parametrize("untrimmed", UNTRIMMED)
@@ -157,6 +202,7 @@ def test_step_ten_percent_off_lands_on_the_nearest_code(untrimmed, step):
     part = Part(untrimmed, step)
     code, measured = trim.search(part)
     check_converged(part, code, measured)
+    assert part.calls == straight_calls(untrimmed, step)
     assert code == part.nearest()
     assert abs(part.true(code)) <= abs(step) / 2 + 1e-9 or abs(code) == trim.STEPS
 
@@ -168,7 +214,7 @@ def test_step_error_at_the_magnitude_carry(untrimmed, polarity):
     part = Part(untrimmed, polarity * DESIGN_STEP, carry=0.6)
     assert part.true(polarity * 8) < part.true(polarity * 7)
     code, measured = trim.search(part)
-    check_converged(part, code, measured, calls=4 + trim.MAX_NEIGHBOURS)
+    check_converged(part, code, measured)
     assert abs(part.true(code)) <= trim.TOLERANCE_LSB
 
 
@@ -178,26 +224,30 @@ def test_step_error_at_the_magnitude_carry(untrimmed, polarity):
 def test_reading_noise(untrimmed, polarity, seed):
     part = Part(untrimmed, polarity * DESIGN_STEP, noise=0.05, seed=seed)
     code, measured = trim.search(part)
-    check_converged(part, code, measured, calls=4 + trim.MAX_NEIGHBOURS)
+    check_converged(part, code, measured)
     assert abs(part.true(code)) <= trim.TOLERANCE_LSB + 4 * 0.05
     assert abs(code - part.nearest()) <= 1
 
 
-@pytest.mark.parametrize("untrimmed, expected", [(-3.225, 5), (-2.0, 3)])
+@pytest.mark.parametrize("untrimmed, expected", [(-3.225, 5), (-2.0, 3), (3.225, -5), (2.0, -3)])
 def test_neighbours_correct_an_estimate_off_the_line(untrimmed, expected):
     # the bow lifts mid-range codes by up to 1.5 LSB, so the line's estimate misses by up to three codes
     part = Part(untrimmed, DESIGN_STEP, bow=1.5)
     code, measured = trim.search(part)
-    check_converged(part, code, measured, calls=4 + trim.MAX_NEIGHBOURS)
+    check_converged(part, code, measured, neighbours=trim.MAX_NEIGHBOURS)
     assert code == expected
-    assert part.calls[4:] == list(range(part.calls[3] - 1, expected - 1, -1))
+    first = 3 if part.needs_minus() else 2
+    toward = 1 if expected < 0 else -1
+    assert part.calls[first + 1:] == list(range(part.calls[first] + toward, expected + toward, toward))
+    assert len(part.calls) > first + 1
 
 
-def test_neighbours_stop_after_their_bound():
-    part = Part(-3.225, DESIGN_STEP, bow=2.0)
+@pytest.mark.parametrize("untrimmed", [-3.225, 3.225])
+def test_neighbours_stop_after_their_bound(untrimmed):
+    part = Part(untrimmed, DESIGN_STEP, bow=2.0)
     with pytest.raises(trim.TrimError, match="no code within") as caught:
         trim.search(part)
-    assert len(part.calls) == 4 + trim.MAX_NEIGHBOURS
+    assert len(part.calls) == (4 if part.needs_minus() else 3) + trim.MAX_NEIGHBOURS
     assert caught.value.code == part.calls[-1]
     assert abs(caught.value.offset) > trim.TOLERANCE_LSB
 
@@ -212,16 +262,19 @@ def test_part_outside_the_reach_raises_with_the_best_code(untrimmed, polarity):
     assert caught.value.code == end
     assert caught.value.offset == pytest.approx(untrimmed - np.sign(untrimmed) * 15 * DESIGN_STEP, abs=0.2)
     assert f"best code {end:+d} at {caught.value.offset:+.3f} LSB" in str(caught.value)
-    assert len(part.calls) == 3
+    # the estimate clamps to the end code, which is already measured
+    assert part.calls == ([0, 15, -15] if part.needs_minus() else [0, 15])
 
 
-def test_gap_at_the_carry_raises():
-    # codes 8 and up inject 1.2 LSB more than the line, so no code lands near -3.8 LSB
-    part = Part(-3.8, DESIGN_STEP, carry=-1.2)
+@pytest.mark.parametrize("untrimmed, calls", [(-3.8, [0, 15, 7, 8]), (3.8, [0, 15, -15, -7, -8])])
+def test_gap_at_the_carry_raises(untrimmed, calls):
+    # codes 8 and up inject 1.2 LSB more than the line, so no code lands near 3.8 LSB either way
+    part = Part(untrimmed, DESIGN_STEP, carry=-1.2)
     with pytest.raises(trim.TrimError, match="steps over") as caught:
         trim.search(part)
-    assert caught.value.code == 7
-    assert caught.value.offset == pytest.approx(-3.8 + 7 * DESIGN_STEP)
+    assert part.calls == calls
+    assert caught.value.code == calls[-2]
+    assert caught.value.offset == pytest.approx(untrimmed + calls[-2] * DESIGN_STEP)
 
 
 @pytest.mark.parametrize("untrimmed", [2.0, -0.2])
@@ -230,17 +283,33 @@ def test_trim_that_does_not_move_raises(untrimmed):
     with pytest.raises(trim.TrimError, match="does not move") as caught:
         trim.search(part)
     assert list(caught.value.measured) == part.calls
-    assert len(part.calls) == 3
+    assert part.calls == [0, 15]
 
 
 def test_trim_with_one_dead_polarity_raises():
-    with pytest.raises(trim.TrimError, match="does not move"):
+    with pytest.raises(trim.TrimError, match="does not move") as caught:
         trim.search(lambda code: 2.0 + DESIGN_STEP * max(code, 0))
+    assert list(caught.value.measured) == [0, 15, -15]
+    with pytest.raises(trim.TrimError, match="does not move") as caught:
+        trim.search(lambda code: -2.0 + DESIGN_STEP * min(code, 0))
+    assert list(caught.value.measured) == [0, 15]
 
 
-def test_trim_that_folds_raises():
+def test_dead_minus_half_is_not_read_when_the_plus_half_trims():
+    code, measured = trim.search(lambda code: -2.0 + DESIGN_STEP * max(code, 0))
+    assert code == 5 and list(measured) == [0, 15, 5]
+
+
+@pytest.mark.parametrize("offset, sign", [(1.0, 1), (-1.0, -1)])
+def test_trim_that_folds_raises(offset, sign):
+    calls = []
+
+    def folded(code):
+        calls.append(code)
+        return offset + sign * 0.02 * code * code
     with pytest.raises(trim.TrimError, match="not monotonic"):
-        trim.search(lambda code: 1.0 + 0.02 * code * code)
+        trim.search(folded)
+    assert calls == [0, 15, -15]
 
 
 # OFFSET FROM THE FIRST RESIDUES
@@ -322,6 +391,9 @@ def test_tester_trim_converges_from_either_sign(offset_lsb, step_lsb):
     assert abs(offset_lsb + step_lsb * code) <= abs(step_lsb) / 2 + 0.05
     assert abs(final) <= abs(step_lsb) / 2 + 0.1
     assert measured[0] == pytest.approx(offset_lsb, abs=0.1)
+    # a staircase for 0 and +15, for -15 only when the + half moves away, and one for the estimate
+    head = [0, 15, -15] if offset_lsb * step_lsb > 0 else [0, 15]
+    assert list(measured)[:len(head)] == head and len(measured) <= len(head) + 1
 
 
 # COMMAND LINE
@@ -362,16 +434,19 @@ def run_main(capsys, *argv):
     return status, out, err
 
 
-@pytest.mark.parametrize("offset_lsb, step_lsb, expected", [(-3.1, 0.43, 7), (2.9, -0.43, 7), (0.2, 0.43, 0),
-                                                            (6.1, 0.43, -14), (-5.4, -0.387, -14)])
-def test_command_line_replays_a_tester_record(tmp_path, capsys, offset_lsb, step_lsb, expected):
+@pytest.mark.parametrize("offset_lsb, step_lsb, tried, expected", [
+    (-3.1, 0.43, [0, 15, 7], 7), (2.9, -0.43, [0, 15, 7], 7), (0.2, 0.43, [0, 15, -15], 0),
+    (6.1, 0.43, [0, 15, -15, -14], -14), (-5.4, -0.387, [0, 15, -15, -14], -14),
+])
+def test_command_line_replays_a_tester_record(tmp_path, capsys, offset_lsb, step_lsb, tried, expected):
     record, (code, final, measured) = logged_record(tmp_path / "part.csv", offset_lsb, step_lsb)
     status, out, err = run_main(capsys, record)
     assert (status, err) == (0, "")
     lines = out.splitlines()
     assert lines[-1] == f"chosen code {expected:+d} offset {final:+.3f} LSB"
     assert code == expected
-    assert lines[:-1] == [f"code {tried:+d} offset {value:+.3f} LSB" for tried, value in measured.items()]
+    assert list(measured) == tried
+    assert lines[:-1] == [f"code {c:+d} offset {value:+.3f} LSB" for c, value in measured.items()]
     assert abs(final) <= trim.TOLERANCE_LSB
 
 
@@ -379,8 +454,8 @@ def test_command_line_takes_the_codes_it_needs_from_a_full_record(tmp_path, caps
     record = write_record(tmp_path / "part.csv", noisy_converter(-2.5, 0.43, 0.2), range(-15, 16))
     status, out, err = run_main(capsys, record)
     assert (status, err) == (0, "")
-    assert out.splitlines()[-1].startswith("chosen code +6 offset ")
-    assert len(out.splitlines()) == 5
+    lines = out.splitlines()
+    assert [line.split(" offset ")[0] for line in lines] == ["code +0", "code +15", "code +6", "chosen code +6"]
 
 
 def test_command_line_runs_as_a_module(tmp_path):
@@ -393,6 +468,7 @@ def test_command_line_runs_as_a_module(tmp_path):
 def test_command_line_names_the_best_code_of_a_part_it_cannot_trim(tmp_path, capsys):
     record, error = logged_record(tmp_path / "part.csv", 9.0, 0.43)
     assert isinstance(error, trim.TrimError) and error.code == -15
+    assert list(error.measured) == [0, 15, -15]
     status, out, err = run_main(capsys, record)
     assert status == 1 and out == ""
     assert err.splitlines()[-1].endswith(f"cannot trim, the offset is outside the reach of the trim, "
@@ -402,11 +478,12 @@ def test_command_line_names_the_best_code_of_a_part_it_cannot_trim(tmp_path, cap
     assert error.measured[0] == pytest.approx(9.0, abs=0.2)
 
 
-def test_command_line_fails_on_a_code_the_record_lacks(tmp_path, capsys):
-    record = write_record(tmp_path / "part.csv", noisy_converter(-3.1, 0.43, 0.2), [0, 15, -15])
+@pytest.mark.parametrize("offset_lsb, codes, missing", [(-3.1, [0, 15, -15], 7), (3.1, [0, 15, 7], -15)])
+def test_command_line_fails_on_a_code_the_record_lacks(tmp_path, capsys, offset_lsb, codes, missing):
+    record = write_record(tmp_path / "part.csv", noisy_converter(offset_lsb, 0.43, 0.2), codes)
     status, out, err = run_main(capsys, record)
     assert (status, out) == (2, "")
-    assert "asks for trim code +7, which the record does not hold" in err
+    assert f"asks for trim code {missing:+d}, which the record does not hold" in err
 
 
 def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
@@ -444,7 +521,7 @@ def garble(lines, index, text):
     (lambda lines: lines[:1], "the record holds no conversions"),
 ])
 def test_command_line_fails_on_a_short_or_garbled_record(tmp_path, capsys, edit, message):
-    record = write_record(tmp_path / "part.csv", noisy_converter(-3.1, 0.43, 0.2), [0, 15, -15, 7])
+    record = write_record(tmp_path / "part.csv", noisy_converter(-3.1, 0.43, 0.2), [0, 15, 7])
     record.write_text("\n".join(edit(record.read_text().splitlines())) + "\n")
     status, out, err = run_main(capsys, record)
     assert (status, out) == (2, "")

@@ -136,3 +136,7 @@ The model bench and the convert bench set every parameter from short block runs 
 | res_beta_a, res_beta_b | none | 0.45, the drawn value; it enters only through ota_a0·β |
 
 One offset stands for both pairs, weighted as the passes carry each to the input (0.664 for pair A and 0.328 for pair B). The capacitor mismatch of the pairs is the kit's matching data for cap_mim_m3_1 (σ(ΔC/C) = 4.7e-3 µm / √(W·L), one 7.75 µm square unit), 0.043% on each pair's differential ratio. The model bench applies it at 3σ with the pairs apart, pair A up and pair B down. The convert bench leaves out the mismatch and every noise term, because the transient it is held against has neither.
+
+## Schematic and extracted layout
+
+The block runs read a different residue stage from the schematic and from the extracted layout. On the schematic at ff_cold (`signoff sim --schematic` of the model bench) pair A's Cs/Cf reads 1.0008 and pair B's 0.9991, and the model gives 0.066 LSB of DNL and 49.2 dB of SNDR. With the ota and mdac extracted, CI's block runs read 0.9885 and 0.9923 at tt, so the drawn stage amplifies by about 1.989 instead of 2, and the model's DNL rises to 0.25 to 0.32 LSB over the corners. The settle bench shows the same gain error directly: its full-scale residue ends 4.0 mV short of ideal on the extracted stage and 0.14 mV short on the schematic. Extraction adds about 1% of parasitic capacitance in parallel with Cf against Cs. Every row still holds with it, and the array's lane wiring is the place to look when the mdac is next drawn.

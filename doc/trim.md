@@ -9,37 +9,45 @@ supply and temperature.
 
 ## Tester procedure
 
-adc8/trim.py holds the procedure as the tester runs it.
+adc8/trim.py holds the procedure as the tester runs it. An offset is read by applying a DC
+staircase from −16 to +16 LSB in quarter-LSB steps, taking 16 conversions a level and finding the
+input at which half of the codes reach 128. The offset is how far that transition lies below zero.
 
-1. For each of the codes 0, +15 and −15, apply a DC staircase from −16 to +16 LSB in quarter-LSB
-   steps, take 16 conversions a level, and find the input at which half of the codes reach 128.
-   The offset is how far that transition lies below zero.
-2. Treat each half of the trim range as a straight line through the code-0 offset and the offset
-   at its end, and measure the code that the line puts nearest zero offset on the half that moves
-   toward zero. Codes beyond the reach clamp at ±15.
-3. If that offset is outside ±0.5 LSB, measure the next code toward zero offset, in the direction
+1. Read the offset at codes 0 and +15. The straight line through them gives the step of the
+   + half of the trim range.
+2. If that line moves the offset toward zero, measure the code it puts nearest zero offset,
+   clamped at +15.
+3. Otherwise read the offset at −15, take the step of the − half from the line through codes 0
+   and −15, and measure the code that line puts nearest zero offset, clamped at −15.
+4. If that offset is outside ±0.5 LSB, measure the next code toward zero offset, in the direction
    the line gives, for up to three codes. The walk stops at the first offset inside ±0.5 LSB.
-4. Take the measured code with the smallest offset.
+5. Take the measured code with the smallest offset.
 
 The search needs no sign convention for the trim, so it converges from offsets of either sign
 and with either polarity of the injection. The line lands within half a step on a trim that is
-straight, whatever its step, so a typical part costs four offsets. The walk is needed only where
-the trim bends, for example at a step error at the magnitude carry between codes 7 and 8, which
-the line spreads over the whole half.
+straight, whatever its step, so a part that the + half corrects costs three offsets and one that
+needs the − half costs four. With offsets of either sign equally likely, that is 3.5 offsets on
+average. The count is lower where the estimate is a code already read, at 0 or at either end.
+The walk is needed only where the trim bends, for example at a step error at the magnitude carry
+between codes 7 and 8, which the line spreads over the whole half.
 
 A part that cannot be trimmed stops the procedure with a TrimError, which names the best code
 measured and its offset. This happens when:
 
-- either half moves the offset by less than 1 LSB (the trim does not move),
-- the two halves move it in opposite directions (the trim is not monotonic),
+- a half that is read moves the offset by less than 1 LSB (the trim does not move),
+- both halves are read and move the offset in opposite directions (the trim is not monotonic),
 - the walk reaches ±15 outside ±0.5 LSB (the offset is outside the reach),
 - two neighbouring codes lie on either side of the band (the trim steps over it),
 - three neighbours pass without an offset inside ±0.5 LSB.
 
+A part that the + half corrects is never read on the − half, so a fault confined to that half
+passes. Such a part never applies a code from it.
+
 | step | offsets | conversions | time at 2 MS/s |
 |---|---|---|---|
 | one offset (129 levels of 16) | 1 | 2064 | 1.0 ms |
-| typical part | 4 | 8256 | 4.1 ms |
+| part corrected by the + half | 3 | 6192 | 3.1 ms |
+| part that needs the − half | 4 | 8256 | 4.1 ms |
 | longest walk | 7 | 14448 | 7.2 ms |
 
 ## Command line
@@ -50,9 +58,8 @@ with its offset in the order measured, then the chosen code, on stdout:
 ```
 code +0 offset -3.083 LSB
 code +15 offset +3.292 LSB
-code -15 offset -9.562 LSB
-code +7 offset -0.100 LSB
-chosen code +7 offset -0.100 LSB
+code +7 offset -0.083 LSB
+chosen code +7 offset -0.083 LSB
 ```
 
 The record is CSV with the header line `trim_code,level_lsb,code` and one conversion a row, in
@@ -74,10 +81,12 @@ tried, and a code it asks for that the record lacks is an error.
 
 ## Trim bench
 
-The trim bench runs the same search on transistors with fixed-seed mismatch, four short runs a
-typical sample and up to seven where the neighbours are needed, and one more away from the tester. Each run is the whole converter, comparators and logic included, with a zero input
-at 27 °C and 1.8 V and the corner's process. A staircase of codes would take far too long in
-transistors, so the run reads the offset from analog nodes instead:
+The trim bench runs the same search on transistors with fixed-seed mismatch: three short runs
+for a sample that the + half corrects, four for one that needs the − half, up to three more
+where the neighbours are needed, and one more away from the tester. Each run is the whole
+converter, comparators and logic included, with a zero input at 27 °C and 1.8 V and the corner's
+process. A staircase of codes would take far too long in transistors, so the run reads the offset
+from analog nodes instead:
 
 - held, the track-and-hold output that pair A samples, carries the front-end offset at full weight,
 - r1 and r2, the first two residues with d1 = d2 = 0, give the errors that pairs A and B add on
