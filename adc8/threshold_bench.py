@@ -14,8 +14,8 @@ import numpy as np
 from adc8 import measure
 from adc8.trim_bench import FIRST_SAMPLE, PERIOD, Runner, first_conversion
 
-BRACKET = 0.75e-3          # each side of the nominal threshold, at the input
-STEPS = 4                  # bisections, to 0.094 mV of input
+BRACKET = 1.5e-3           # each side of the nominal threshold, at the input
+STEPS = 5                  # bisections, to 0.094 mV of input
 SHORT_STOP = FIRST_SAMPLE + 2 * PERIOD + 2e-9
 FULL_STOP = FIRST_SAMPLE + (measure.LATENCY_EDGES + 1) * PERIOD + 2e-9
 COLUMNS = ["time", "v(clk)", "v(xadc.dhi)", "v(xadc.dlo)", "bus", "residue", "v(vdd)", "v(valid)"] + [
@@ -58,7 +58,9 @@ def bisect(decide, low, high):
 def main():
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
-    runner = Runner(Path.cwd(), os.environ["SIGNOFF_DIR"])
+    # Held 0.5 mV from its trip point, the comparator decides the other way at trtol = 3 and a 2 ns
+    # step, so these runs take trtol = 2 and 0.5 ns.
+    runner = Runner(Path.cwd(), os.environ["SIGNOFF_DIR"], trtol=2, step="0.5n")
     errors, distances = [], []
     for sign, label in ((1, "upper"), (-1, "lower")):
         held = {}

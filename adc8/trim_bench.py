@@ -64,7 +64,7 @@ xlv valid 0 0 vdd vdd ncv sky130_fd_sc_hd__inv_1
 set num_threads=1
 set xtrtol={trtol}
 option klu
-tran 2n {stop}
+tran {step} {stop}
 let bus = v(xadc.xcore.sbp) - v(xadc.xcore.sbn)
 let residue = v(xadc.xcore.outp) - v(xadc.xcore.outn)
 set wr_singlescale
@@ -108,16 +108,19 @@ def offset_from_run(path):
 
 
 # XSPICE cuts ngspice's truncation-error tolerance trtol from 7 to 1 when the logic's A device is
-# in the deck. These runs take 3, as the convert deck does, which saves a third of their time and
-# keeps a held input within 0.1 mV. At 7 the phases register of one ss sample stepped to pass 2 in
-# the middle of pass 1 (failure note "The converter's time step").
+# in the deck. The trim runs take 3 and a 2 ns print step, which also caps the time step, and read
+# the same offsets as at 1 and 0.5 ns within 0.005 LSB in two thirds of the time. At 7 the phases
+# register of one ss sample stepped to pass 2 in the middle of pass 1. A comparator that decides
+# 0.5 mV from its trip point needs the finer settings (failure note "The converter's time step").
 TRIM_TRTOL = 3
+TRIM_STEP = "2n"
 
 
 class Runner:
-    def __init__(self, root, folder, trtol=TRIM_TRTOL):
+    def __init__(self, root, folder, trtol=TRIM_TRTOL, step=TRIM_STEP):
         self.root = Path(root)
         self.trtol = int(trtol)
+        self.step = step
         self.folder = Path(folder)
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
@@ -137,7 +140,7 @@ class Runner:
         trim_sources = "\n".join(
             f"vtrim{bit} trim{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(trim.pins(code)))
         deck = DECK.format(name=name, code=code, temp=temp, vdd=vdd, header=self.header, netlist=self.netlist,
-                           top=self.top, trtol=self.trtol, trim_sources=trim_sources, vin=f"{vin:.9g}",
+                           top=self.top, trtol=self.trtol, step=self.step, trim_sources=trim_sources, vin=f"{vin:.9g}",
                            stop=f"{stop * 1e9:.1f}n")
         (folder / "run.sp").write_text(deck)
         (folder / ".spiceinit").write_text(SPICEINIT)

@@ -27,9 +27,12 @@ The error at 7 grows with the input (about 0.18% of it), so it is the tracking o
 at the hold edge, not a fixed offset. At zero input it vanishes: three trim samples at tt gave
 offsets of -0.053, +1.044 and -0.141 LSB at trtol = 1 and -0.058, +1.040 and -0.144 LSB at 7.
 
-Fix: the convert deck, the trim runs and the threshold bench run at trtol = 3. The threshold
-bench's held input lies 125 mV from zero, where 3 keeps it within 0.05 mV, and its distance to the
-trip point is read within its own runs. A first clean-clone run with the trim runs at 7 lost one
+Fix: the convert deck and the trim runs run at trtol = 3, and the trim runs also at a 2 ns print
+step, which caps the time step (their offsets stay within 0.005 LSB of trtol = 1 at 0.5 ns). The
+threshold bench runs at trtol = 2 and 0.5 ns, because its comparator decides 0.5 mV from the trip
+point: a clean-clone run at trtol = 3 and 2 ns read d1 = +1 at a held +124.06 mV, where trtol = 2
+and 0.5 ns read 0 and put the trip at +124.58 mV, so the bisection found no change across its
+bracket. A first clean-clone run with the trim runs at 7 lost one
 sample: at ss, 27 C and 1.8 V (the tester search of ss_hot sample 4) the phases register stepped
 to the pass-2 configuration 5 ns after the falling clock edge of pass 1, with the ota out of reset
 and pair A still on the bus, so the ota ran to the rail and the bench stopped on a decision at
