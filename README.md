@@ -28,7 +28,57 @@ adc8 is an 8-bit, 2 MS/s redundant cyclic ADC hard macro on SKY130 for supply-dr
 | code[7:0] | out | | offset binary, 128 at zero input, 9 clock periods after the sampling edge |
 | valid | out | | high for one clock period with each new code |
 
-@@RESULTS@@
+## Results
+
+Every figure in the column "extracted" comes from one run of `.ci/run` on a clean clone of commit 6fb95c6 (`signoff run` on signoff/residue.toml and signoff/adc8.toml, 1256 s of wall time on 8 cores, 126.0 minutes of tool CPU time). In that run the ota and the mdac are simulated from their extracted layout (capacitance only) and every other cell from its schematic, with junction areas and estimated wire loads. The value given is the worst over the corners tt, ss_hot, ss_cold and ff_cold, or over the fixed mismatch samples where the row has samples. The column "schematic" comes from `signoff sim --schematic` runs of the working tree that became commit 50e6237, whose circuits are those of the CI run, at ss_hot, ss_cold and ff_cold only (the model at ff_cold, the converter at ss_cold), and gives the worst of the corners run.
+
+| row | limit | extracted | where | schematic | from |
+|---|---|---|---|---|---|
+| convert_typical: code error, stepped input, 15 levels | ≤ 1 LSB | 0 LSB | tt | | transistors and logic |
+| convert: the same at every corner | ≤ 1 LSB | 1 LSB | ss_cold | 1 LSB (ss_cold) | transistors and logic |
+| power: supply and both reference pins | ≤ 4 mW | 1.058 mW | tt | 0.764 mW (ss_cold) | transistors |
+| offset_trimmed: code from 27 °C and 1.8 V | ±0.5 LSB | −0.173 to +0.170 LSB | tt, 20 samples | | transistors and logic |
+| offset_untrimmed (stretch): 3σ about the mean | ±6 LSB | −3.39 to +3.68 LSB | tt, 20 samples | | transistors and logic |
+| noise: from .noise and sampling kT/C, an estimate | ≤ 0.3 LSB rms | 0.115 LSB rms | ff_cold | 0.113 LSB rms (ff_cold) | transistors |
+| noise_stretch | ≤ 0.2 LSB rms | 0.115 LSB rms | ff_cold | 0.113 LSB rms | transistors |
+| settle: full-scale residue to 0.25 LSB | ≤ 40 ns | 33.7 ns | ss_hot | 31.8 ns (ss_hot) | transistors |
+| ota_pm_dm: over amplify A, amplify B, pass-1 reset | ≥ 60° | 63.8° | ff_cold | 76.2° (ff_cold) | transistors |
+| ota_pm_cm: the same loads | ≥ 60° | 77.0° | ff_cold | 86.8° (ff_cold) | transistors |
+| bias_startup: after a 10 µs supply ramp | ≤ 10 µs | 0 µs | every corner | | transistors |
+| sndr: near-Nyquist sine, 4096 coherent samples | ≥ 45 dB | 47.63 dB | ff_cold | 49.18 dB (ff_cold) | model, from block runs at the corner |
+| sndr_stretch | ≥ 47 dB | 47.63 dB | ff_cold | 49.18 dB | model |
+| dnl: code density, 620000 samples | ≤ 0.8 LSB | 0.323 LSB | ff_cold | 0.066 LSB (ff_cold) | model |
+| model_agreement: model against transistors, stepped input | ≤ 1 LSB | 1 LSB | ss_cold, ff_cold | 1 LSB (ss_cold) | model and transistors |
+| logic_bench: failed checks | 0 | 0 | | | RTL and model in Icarus |
+| logic_reset: unknown outputs | 0 | 0 | | | RTL in Icarus |
+| logic_route: violations after routing | 0 | 0 | | | stock OpenROAD flow |
+| logic_setup / logic_hold: slow and fast, 5% derate | ≥ 0 ns | 2.727 / 0.182 ns | | | stock OpenROAD flow |
+
+The model also prints SFDR, ENOB and end-point INL from the same records: 53.3 dB, 7.62 bits and 0.479 LSB at ff_cold, and 55.6 dB, 7.74 bits and 0.414 LSB at tt. Its DNL is higher on the extracted stage than on the schematic, because extraction adds about 1% of capacitance beside Cf (Real-number model document, section Schematic and extracted layout).
+
+The residue stage's own configuration (signoff/residue.toml, kind analog) passes with SIGNOFF PASS in the same run: DRC clean in Magic and KLayout, LVS matched by netgen, settle 33.7 ns at ss_hot on the extracted residue stage with its neighbours, ota 13614 µm² and mdac 12643 µm².
+
+Rows of the project's own configuration, from the design review (extracted, the same run):
+
+| row | limit | result | where |
+|---|---|---|---|
+| threshold_code: code of a conversion held at a comparator's trip point | ≤ 1 LSB | 1 LSB | tt |
+| threshold_distance: held input from the trip point | ≤ 0.2 mV | 0.035 mV | tt |
+| static_error: continuous error of each level | ≤ 1 LSB | 0.636 LSB | ss_cold |
+| offset_trimmed_corners: trimmed at 27 °C and 1.8 V, judged at the corner | ±0.5 LSB | −0.171 to +0.232 LSB | 2 samples at each of ss_hot, ss_cold, ff_cold |
+| comparator_offset_hi / _lo: 3σ about the mean | ±30 mV | −19.7 to +17.7 / −22.2 to +21.0 mV | tt, 20 samples |
+| trim_loop_pm: trim reference loop | ≥ 60° | 69.4° | ff_cold |
+| startup_fast_ramp / startup_brownout | ≤ 10 µs | 1.11 / 0.88 µs | ss_cold / ss_hot |
+| track_after_bus | ≥ 0.2 ns | 0.96 ns | ff_cold |
+| first_hold_skew | ≤ 0.05 ns | 0.00013 ns | ss_cold |
+| cmfb_after_configuration | ≥ 0.2 ns | 0.266 ns | ss_cold |
+| vref_on_chip: vrefp − vrefn at the end of each pass | ≥ 0.4995 V | 0.49967 V | ff_cold |
+| ota_tail_headroom / ota_gm1_spread | ≥ 50 mV / ≤ 10% | 133.4 mV / 1.56% | ss_cold |
+| trim_drift_cold / trim_drift_hot | ±5% | +0.78% / −3.32% | ff_cold / ss_hot |
+
+Planted faults, each a patch that the run applies to a copy: halved Miller capacitors of the ota (caught by ota_pm_dm), the ota's lock-up followers left out (bias_startup), a Cf unit of pair B wired as Cs in the mdac's schematic and layout (dnl: the model's block runs read the stage's ratio and the model's DNL reads 2.81 to 2.82 LSB at every corner), a decision latched one pass late in the logic (logic_bench), and, in the residue configuration, a Cs unit of pair A wired into pair B in the layout alone (lvs). Every one was caught.
+
+signoff/pending holds three crossings of the ranges that miss a row in runs outside CI (document "Crossings of the ranges") and nothing of the specification that is not built. Two of the model's own tests stand as listed misses (strict expected failures, tests/test_model.py): the ideal quantizer's codes sit a quarter LSB away from the converter's mapping, and an upper comparator offset of +100 mV moves some codes by 1 LSB.
 
 ## Set-up and use
 

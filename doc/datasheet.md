@@ -52,7 +52,7 @@ code  ══ k−2 ═╳══════════════════ 
 | sampling instant | rising clk edge that starts pass 1 |
 | tracking window | from about 6 ns into pass 2 to the sampling edge, about 430 ns |
 | latency | 9 periods, 562.5 ns from the sampling edge to the code |
-| code and valid after a rising clk edge | within 5 ns (worst setup slack {{logic_setup}} ns, hold slack {{logic_hold}} ns in the logic flow) |
+| code and valid after a rising clk edge | within 5 ns (worst setup slack 2.727 ns, hold slack 0.182 ns in the logic flow) |
 | rst_n change | at least 15 ns away from a rising clk edge |
 | first valid code after reset | at the tenth rising edge after release |
 
@@ -69,33 +69,33 @@ Conditions are the four sign-off corners and 20 fixed mismatch samples at tt:
 | ss_cold | ss | 1.71 V | 0 °C | high |
 | ff_cold | ff | 1.89 V | 0 °C | low |
 
-Every figure in the table comes from one CI run of the sign-off (`signoff run signoff/adc8.toml`) on commit {{ci_commit}}. The column "from" says how each was obtained. Extracted layout means transistor simulation with the ota and mdac from their extracted layout and every other cell on its schematic. Model means the real-number model of the analog side around the RTL, with every parameter set from block runs at the same corner, as the Real-number model document describes in section Parameters from block runs. Typ is the value at tt, and min and max are the least and greatest over the corners the row runs at, unless the conditions name samples. For the untrimmed offset, min and max are the mean less and plus three standard deviations over the samples. The limit is the sign-off limit of the row.
+Every figure in the table comes from one CI run of the sign-off (`signoff run signoff/adc8.toml`) on commit 6fb95c6. The column "from" says how each was obtained. Extracted layout means transistor simulation with the ota and mdac from their extracted layout and every other cell on its schematic. Model means the real-number model of the analog side around the RTL, with every parameter set from block runs at the same corner, as the Real-number model document describes in section Parameters from block runs. Typ is the value at tt, and min and max are the least and greatest over the corners the row runs at, unless the conditions name samples. For the untrimmed offset, min and max are the mean less and plus three standard deviations over the samples. The limit is the sign-off limit of the row.
 
 | parameter | conditions | min | typ | max | unit | limit | from |
 |---|---|---|---|---|---|---|---|
-| power, vdd and both reference pins | tt, converting | | {{power_tt}} | | mW | ≤ 4 | extracted layout |
-| code error, stepped input | 15 levels from −0.52 to +0.52 V | | {{convert_tt}} | {{convert_max}} | LSB | ≤ 1 | extracted layout |
-| SNDR | 0.980 MHz sine at 0.998 of full scale, 4096 samples | {{sndr_min}} | {{sndr_tt}} | {{sndr_max}} | dB | ≥ 45 | model |
-| SFDR | the same record | | {{sfdr_tt}} | | dB | | model |
-| ENOB | the same record | | {{enob_tt}} | | bit | | model |
-| DNL, largest magnitude | code density, 620000 samples of a sine at 1.02 of full scale | | {{dnl_tt}} | {{dnl_max}} | LSB | ≤ 0.8 | model |
-| INL, largest magnitude, end point | the same record | | {{inl_tt}} | | LSB | | model |
-| model against transistors | stepped input, largest code difference | | | {{model_agreement_max}} | LSB | ≤ 1 | model, extracted layout |
-| input-referred noise | .noise and sampling kT/C, an estimate | {{noise_min}} | {{noise_tt}} | {{noise_max}} | LSB rms | ≤ 0.3 | extracted layout |
-| offset, trim 00000 | tt, 20 samples | {{offset_untrimmed_low}} | | {{offset_untrimmed_high}} | LSB | ±6 | extracted layout |
-| offset, trimmed | tt, 20 samples | {{offset_trimmed_min}} | | {{offset_trimmed_max}} | LSB | ±0.5 | extracted layout |
-| offset, trimmed at 27 °C and 1.8 V, run at the corner | ss_hot, ss_cold and ff_cold, 2 samples each | {{offset_trimmed_corners_min}} | | {{offset_trimmed_corners_max}} | LSB | ±0.5 | extracted layout |
-| trim step change, 27 °C to 0 °C | | {{trim_drift_cold_min}} | | {{trim_drift_cold_max}} | % | ±5 | extracted layout |
-| trim step change, 27 °C to 100 °C | | {{trim_drift_hot_min}} | | {{trim_drift_hot_max}} | % | ±5 | extracted layout |
-| residue settling to 0.25 LSB | full-scale residue, from the amplify edge | {{settle_min}} | {{settle_tt}} | {{settle_max}} | ns | ≤ 40 | extracted layout |
-| ota phase margin, differential | smallest over the amplify A, amplify B and reset loads | {{ota_pm_dm_min}} | {{ota_pm_dm_tt}} | | ° | ≥ 60 | extracted layout |
-| ota phase margin, common mode | the same loads | {{ota_pm_cm_min}} | {{ota_pm_cm_tt}} | | ° | ≥ 60 | extracted layout |
-| bias start-up | 10 µs supply ramp, currents within 5% | | | {{bias_startup_max}} | µs | ≤ 10 | extracted layout |
-| start-up | 1 µs supply ramp, every block within 5% | | | {{startup_fast_ramp_max}} | µs | ≤ 10 | extracted layout |
-| recovery from a brown-out | 1 µs dip to 0.8 V | | | {{startup_brownout_max}} | µs | ≤ 10 | extracted layout |
-| vrefp − vrefn on chip | end of each pass, 10 Ω per reference pin | {{vref_on_chip_min}} | | | V | ≥ 0.4995 | extracted layout |
+| power, vdd and both reference pins | tt, converting | | 1.058 | | mW | ≤ 4 | extracted layout |
+| code error, stepped input | 15 levels from −0.52 to +0.52 V | | 0 | 1 | LSB | ≤ 1 | extracted layout |
+| SNDR | 0.980 MHz sine at 0.998 of full scale, 4096 samples | 47.63 | 48.34 | 48.88 | dB | ≥ 45 | model |
+| SFDR | the same record | | 55.6 | | dB | | model |
+| ENOB | the same record | | 7.74 | | bit | | model |
+| DNL, largest magnitude | code density, 620000 samples of a sine at 1.02 of full scale | | 0.254 | 0.323 | LSB | ≤ 0.8 | model |
+| INL, largest magnitude, end point | the same record | | 0.414 | | LSB | | model |
+| model against transistors | stepped input, largest code difference | | | 1 | LSB | ≤ 1 | model, extracted layout |
+| input-referred noise | .noise and sampling kT/C, an estimate | 0.097 | 0.111 | 0.115 | LSB rms | ≤ 0.3 | extracted layout |
+| offset, trim 00000 | tt, 20 samples | −3.39 | | +3.68 | LSB | ±6 | extracted layout |
+| offset, trimmed | tt, 20 samples | −0.173 | | +0.170 | LSB | ±0.5 | extracted layout |
+| offset, trimmed at 27 °C and 1.8 V, run at the corner | ss_hot, ss_cold and ff_cold, 2 samples each | −0.171 | | +0.232 | LSB | ±0.5 | extracted layout |
+| trim step change, 27 °C to 0 °C | | +0.58 | | +0.78 | % | ±5 | extracted layout |
+| trim step change, 27 °C to 100 °C | | −3.32 | | −2.84 | % | ±5 | extracted layout |
+| residue settling to 0.25 LSB | full-scale residue, from the amplify edge | 22.5 | 27.9 | 33.7 | ns | ≤ 40 | extracted layout |
+| ota phase margin, differential | smallest over the amplify A, amplify B and reset loads | 63.8 | 69.6 | | ° | ≥ 60 | extracted layout |
+| ota phase margin, common mode | the same loads | 77.0 | 78.7 | | ° | ≥ 60 | extracted layout |
+| bias start-up | 10 µs supply ramp, currents within 5% | | | 0 | µs | ≤ 10 | extracted layout |
+| start-up | 1 µs supply ramp, every block within 5% | | | 1.11 | µs | ≤ 10 | extracted layout |
+| recovery from a brown-out | 1 µs dip to 0.8 V | | | 0.88 | µs | ≤ 10 | extracted layout |
+| vrefp − vrefn on chip | end of each pass, 10 Ω per reference pin | 0.49967 | | | V | ≥ 0.4995 | extracted layout |
 
-SFDR, ENOB and INL are not sign-off rows. They are printed by the model bench at tt from the same records as SNDR and DNL. The noise is an estimate, because ngspice has no periodic noise analysis. Each sampling step is simulated as a copy of the circuit frozen in that phase, and its .noise is integrated and referred to the input. These terms and the sampling kT/C add in power.
+The model's DNL and SNDR carry the residue stage as extracted, whose pairs read a Cs/Cf of 0.9885 and 0.9923 at tt against 1.000 on the schematic, so the drawn stage amplifies by about 1.989. On the schematic the model gives 0.066 LSB of DNL and 49.2 dB of SNDR at ff_cold (Real-number model document, section Schematic and extracted layout). SFDR, ENOB and INL are not sign-off rows. They are printed by the model bench at tt from the same records as SNDR and DNL. The noise is an estimate, because ngspice has no periodic noise analysis. Each sampling step is simulated as a copy of the circuit frozen in that phase, and its .noise is integrated and referred to the input. These terms and the sampling kT/C add in power.
 
 ## Plots
 
@@ -133,9 +133,9 @@ The trim injects a current into the first-stage nodes of the ota. The code is si
 
 One step moves the converter offset by about 0.43 LSB at tt (Offset trim document), so the reach is about ±6.4 LSB. The unit current is derived from a resistor matched to the bias resistor, so the step holds over temperature. The direction of a step is not specified, and the tester procedure does not depend on it.
 
-The tester sets the code once at 27 °C and 1.8 V, as the Offset trim document describes in section Tester procedure. For each of the codes 0, +15 and −15, a DC staircase from −16 to +16 LSB in quarter-LSB steps is applied with 16 conversions a level, and the offset is the input at which half of the codes reach 128, taken below zero. Each half of the trim range is treated as a straight line through the offset at code 0 and at its end, and the code that the line puts nearest zero offset is measured. If its offset lies outside ±0.5 LSB, up to three neighbouring codes toward zero offset are measured in turn. The measured code with the smallest offset is chosen and held on trim[4:0] for the life of the part. A typical part needs four offsets (8256 conversions, 4.1 ms at 2 MS/s), and the longest search needs seven (7.2 ms).
+The tester sets the code once at 27 °C and 1.8 V, as the Offset trim document describes in section Tester procedure. For each code it tries, a DC staircase from −16 to +16 LSB in quarter-LSB steps is applied with 16 conversions a level, and the offset is the input at which half of the codes reach 128, taken below zero. The offset is measured at codes 0 and +15, and the straight line through them gives the code nearest zero offset. If that code is not positive, the part needs the other half of the range, so code −15 is measured and the line through 0 and −15 is used instead. The estimated code is measured, and if its offset lies outside ±0.5 LSB, up to three neighbouring codes toward zero offset are measured in turn. The measured code with the smallest offset is chosen and held on trim[4:0] for the life of the part. A typical part needs three offsets (6192 conversions, 3.1 ms at 2 MS/s), a part on the other half of the range four (4.1 ms), and the longest search seven (7.2 ms).
 
-A part that cannot be trimmed is reported with the best code measured and its offset. This happens when either half of the range moves the offset by less than 1 LSB, when the halves move it in opposite directions, when the offset lies beyond the reach, or when no measured code falls inside ±0.5 LSB. `python3 -m adc8.trim RECORD` replays the procedure on a tester record (CSV with the columns trim_code, level_lsb and code) and exits with status 0 for a trimmed part, 1 for a part that cannot be trimmed and 2 for a record that is short or garbled.
+A part that cannot be trimmed is reported with the best code measured and its offset. This happens when a half of the range that was measured moves the offset by less than 1 LSB, when both halves were measured and move it in opposite directions, when the offset lies beyond the reach, or when no measured code falls inside ±0.5 LSB. `python3 -m adc8.trim RECORD` replays the procedure on a tester record (CSV with the columns trim_code, level_lsb and code) and exits with status 0 for a trimmed part, 1 for a part that cannot be trimmed and 2 for a record that is short or garbled.
 
 trim[4:0] sets a static current and should be driven from a register or tied, and held while converting.
 
@@ -149,7 +149,7 @@ At the start of the tracking window each hold capacitor still carries the previo
 
 The reference pins feed the 40 kΩ ladder that sets the comparator thresholds (taps at 3/8, 1/2 and 5/8, each decoupled on chip by 2 pF to vrefn) and the common mode of the residue stage (the middle tap, 0.5 V). They also feed the sampling capacitors of the amplifying pair (250 fF per side), which switch to vrefp or vrefn on every pass whose decision is +1 or −1, at up to 16 MHz. The conversion is ratiometric to vrefp − vrefn at the pins. No decoupling capacitor is placed across the pins in the macro.
 
-Every figure above was obtained with each reference pin driven from an ideal source through 10 Ω and with no capacitor at the pins. Under that condition vrefp − vrefn inside the macro stays at or above {{vref_on_chip_min}} V at the end of every pass, and the 40 kΩ ladder drops 0.05% of Vref in the pin resistance. A reference with a higher output impedance must be decoupled at the pins so that the impedance seen by the macro during the pass transients stays near 10 Ω. That case has not been simulated.
+Every figure above was obtained with each reference pin driven from an ideal source through 10 Ω and with no capacitor at the pins. Under that condition vrefp − vrefn inside the macro stays at or above 0.49967 V at the end of every pass, and the 40 kΩ ladder drops 0.05% of Vref in the pin resistance. A reference with a higher output impedance must be decoupled at the pins so that the impedance seen by the macro during the pass transients stays near 10 Ω. That case has not been simulated.
 
 ## Layout
 
