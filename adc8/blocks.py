@@ -2,13 +2,12 @@
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from adc8 import measure, noise_post
-from adc8.trim_bench import SPICEINIT
+from adc8.trim_bench import simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 62.5e-9
@@ -49,17 +48,10 @@ class Blocks:
         """Run one deck in a folder of its own; returns the folder and the values it printed."""
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(deck_text(ROOT / deck, self.header, self.netlist))
-        (folder / ".spiceinit").write_text(SPICEINIT)
         for file_name, text in (files or {}).items():
             (folder / file_name).write_text(text)
-        env = dict(os.environ, ROOT=str(ROOT), SPICE_USERINIT_DIR=str(folder))
-        log = folder / "run.log"
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, env=env)
-        text = log.read_text(errors="replace")
-        if result.returncode != 0 or re.search(r"simulation\(s\) aborted|Timestep too small|[Ee]rror", text):
+        text = simulate(folder, deck_text(ROOT / deck, self.header, self.netlist), ROOT)
+        if re.search(r"[Ee]rror", text):
             raise RuntimeError(f"ngspice failed in {folder}")
         values = {}
         for line in text.splitlines():

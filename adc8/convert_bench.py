@@ -1,14 +1,13 @@
 """Convert bench: the stepped input through the whole converter in transistors, then the model."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from adc8 import blocks, convert_post, measure, model_bench
-from adc8.trim_bench import SPICEINIT, Runner
+from adc8.trim_bench import Runner, simulate
 
 DECK = "benches/convert.sp"
 SAMPLES = 15
@@ -26,18 +25,7 @@ def convert_deck(runner, deck):
 
 def transistor_run(folder):
     runner = Runner(blocks.ROOT, folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(convert_deck(runner, DECK))
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    link = folder / runner.logic.name
-    link.unlink(missing_ok=True)
-    link.symlink_to(runner.logic)
-    env = dict(os.environ, ROOT=str(blocks.ROOT), SPICE_USERINIT_DIR=str(folder))
-    with open(folder / "run.log", "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=env)
-    text = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
-        raise RuntimeError(f"ngspice failed in {folder}")
+    simulate(folder, convert_deck(runner, DECK), blocks.ROOT, runner.logic)
     return folder / "convert.dat"
 
 

@@ -75,6 +75,27 @@ wrdata trim.dat v(clk) v(xadc.dhi) v(xadc.dlo) bus residue v(vd) v(vdd) v(valid)
 """
 
 
+def simulate(folder, deck, root, logic=None):
+    """Run a deck with ngspice in its own folder, with the logic's image linked in; returns its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    if logic is not None:
+        link = folder / logic.name
+        link.unlink(missing_ok=True)
+        link.symlink_to(logic)
+    env = dict(os.environ, ROOT=str(root), SPICE_USERINIT_DIR=str(folder))
+    log = folder / "run.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=env)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
+        raise RuntimeError(f"ngspice failed in {folder}")
+    return text
+
+
 def first_conversion(path, table, passes):
     """Clock edges of a run, the index of the first conversion's sampling edge, the logic level,
     and a reader of any column just before a given edge. The record must hold that many passes."""
@@ -136,25 +157,12 @@ class Runner:
     def run(self, name, code, temp, vdd, vin=0.0, stop=STOP):
         """One whole-converter run from reset with a DC input; returns its data file."""
         folder = self.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
         trim_sources = "\n".join(
             f"vtrim{bit} trim{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(trim.pins(code)))
         deck = DECK.format(name=name, code=code, temp=temp, vdd=vdd, header=self.header, netlist=self.netlist,
                            top=self.top, trtol=self.trtol, step=self.step, trim_sources=trim_sources, vin=f"{vin:.9g}",
                            stop=f"{stop * 1e9:.1f}n")
-        (folder / "run.sp").write_text(deck)
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        link = folder / self.logic.name
-        link.unlink(missing_ok=True)
-        link.symlink_to(self.logic)
-        env = dict(os.environ, ROOT=str(self.root), SPICE_USERINIT_DIR=str(folder))
-        log = folder / "run.log"
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, env=env)
-        text = log.read_text(errors="replace")
-        if result.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
-            raise RuntimeError(f"ngspice failed in {folder}")
+        simulate(folder, deck, self.root, self.logic)
         return folder / "trim.dat"
 
     def offset(self, code, temp, vdd):
