@@ -7,6 +7,12 @@
 
 .include $ROOT/spice/residue.spice
 
+* NEIGHBOURS
+* A configuration that lists these cells supplies its own copies, and these are dropped.
+.include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/netlist/ladder.spice
+.include $ROOT/build/netlist/comparator.spice
+
 * SUPPLY AND REFERENCES
 * vocm and vcmi both come from the ladder's middle tap, as in the core. vvocm in series with the
 * ota's vocm pin carries the common-mode injection.

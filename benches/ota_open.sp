@@ -3,6 +3,9 @@
 * The outputs are fed back to the inputs through large inductors, so the DC point is that of a
 * unity-gain follower, and the AC drive reaches the inputs through large capacitors.
 
+* A configuration that lists the bias cell supplies its own copy, and this one is dropped.
+.include $ROOT/build/netlist/bias.spice
+
 * SUPPLIES
 vbias vdd_bias 0 {vdd}
 vota vdd_ota 0 {vdd}
