@@ -52,7 +52,7 @@ vclr clr 0 0
 
 * RESIDUE STAGE
 xbias vdd 0 pb nb bias
-xota vdd 0 sumn sump retp retn vocm pb nb cmfb1 cmfb2 0 0 0 0 0 clr ota
+xota vdd 0 sumn sump retp retn vocm pb nb cmfb1 cmfb2 0 0 0 0 0 clr rst ota
 xmdac vdd 0 thp thn outp outn sump sumn refp refn t4 sbp sbn
 + a_bot a_top a_amp a_rp a_rn a_rz b_bot b_top b_amp b_rp b_rn b_rz s_th s_ota rst clr mdac
 xwires 0 sbp sbn outp outn sump sumn residue_wires

@@ -19,14 +19,15 @@ vtrim3 trim3 0 0
 vtrim4 trim4 0 0
 
 xbias vdd_bias 0 pb nb bias
-xota vdd_ota 0 inp inn outp outn vocm pb nb cmfb1 cmfb2 trim0 trim1 trim2 trim3 trim4 0 ota
+xota vdd_ota 0 inp inn outp outn vocm pb nb cmfb1 cmfb2 trim0 trim1 trim2 trim3 trim4 0 0 ota
 
 * TAIL REPLICA
-* One pb unit with its drain held at the tail voltage carries the tail's current density, so its
-* saturation voltage is the tail's. Device parameters of the ota itself are not readable once the
-* cell is extracted.
+* One finger of the tail, with its gate and drain held at the tail's, carries the tail's current
+* density, so its saturation voltage is the tail's. Device parameters of the ota itself are not
+* readable once the cell is extracted.
 etail rep_drain 0 xota.tail 0 1
-xrep rep_drain pb vdd_ota vdd_ota sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+egate rep_gate 0 xota.tail_gate 0 1
+xrep rep_drain rep_gate vdd_ota vdd_ota sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * LOAD AND FEEDBACK
 * About 0.7 pF per side, as in the amplify phase.

@@ -305,19 +305,21 @@ bar
 
 # PMOS SOURCES
 # The pb mirror, with the tails of the CMFB and trim amplifiers at its ends.
-# The space after M3 keeps the first stage centered.
-set order(A) {vdd vbn xp tail xn ng ctail vtail pd vg}
+# The tail and its diode are 16 um fingers on tail_gate. The space after M3
+# keeps the first stage centered with the diode at the east end.
+set order(A) {vdd vbn xp tail xn ng ctail vtail pd vg tail_gate}
 stack A 0 [list \
     [dummy p 8 2 vdd] \
     [list p 8 2 3 pb [alternate vdd ctail 3]] \
-    [list p 8 2 1 pb {vdd vbn} 1.78] \
+    [list p 8 2 1 pb {vdd vbn} 4.76] \
     [list p 8 2 3 pb [alternate vdd xp 3]] \
-    [list p 8 2 6 pb [alternate vdd tail 6]] \
+    [list p 16 2 6 tail_gate [alternate vdd tail 6]] \
     [list p 8 2 3 pb [alternate xn vdd 3]] \
     [list p 8 2 1 pb {ng vdd}] \
     [list p 8 2 1 pb {vtail vdd}] \
     [list p 4 2 1 pd {vdd pd}] \
     [list p 4 2 1 pd {vdd vg}] \
+    [list p 16 2 1 tail_gate {vdd tail_gate}] \
     [dummy p 8 2 vdd]]
 set top [enclose n T1 T2 T3 T4 A]
 foreach ybar $bars {
@@ -350,7 +352,8 @@ row Q 26.3 [expr {[lindex $refwell 1] - 2.5}] [list \
     [list n 2 2 1 da {vg vss}] \
     [list n 4 2 1 da {vss da}] \
     [list n 4 2 1 db {db vss}] \
-    [list n 2 2 1 db {vss pd}]]
+    [list n 2 2 1 db {vss pd}] \
+    [list n 4 2 1 nb {tail_gate vss}]]
 set refload [enclose p Q]
 
 # TRIM LOGIC
@@ -416,7 +419,7 @@ cellrow L2 $cellx $celly 1 {
 # Tracks of the two halves of a pair sit next to each other.
 set y [expr {min([lindex $cmfbleft 1], [lindex $cmfbright 1], [lindex $refload 1], $celly) - 2.5}]
 set order(S) {u0 fp fn u1 u2 u3 vss cmd}
-set order(D) {vss xp fp fn xn vdd vbn ng nr}
+set order(D) {vss xp fp fn xn vdd vbn ng nr cxp cxn}
 set switch {n 0.42 0.15 1}
 stack S 0 [list \
     [list {*}$switch ep0 {fp u0}] \
@@ -447,6 +450,7 @@ set sinks [enclose p S C1 C2]
 # The next ring shares its top strip with the one above.
 gap 0.9
 stack D 0 [list \
+    [list n 6 0.15 1 rst {cxp xp}] \
     [list n 10 0.5 1 tail {vdd xp}] \
     [list n 3 0.35 2 vbn {fp xp fp}] \
     [list n 0.6 2 1 vbn {vss vbn}] \
@@ -454,7 +458,8 @@ stack D 0 [list \
     [list n 4 4 1 ng {nr vss}] \
     [list n 2 0.15 1 clr {xp xn}] \
     [list n 3 0.35 2 vbn {fn xn fn}] \
-    [list n 10 0.5 1 tail {xn vdd}]]
+    [list n 10 0.5 1 tail {xn vdd}] \
+    [list n 6 0.15 1 rst {xn cxn}]]
 stack E 0 [list \
     [dummy n 5 1 vss] \
     [list n 5 1 8 xp [alternate vss outp 8]] \
@@ -520,8 +525,14 @@ connect string vss [lindex $string 0]
 # MILLER AND CMFB CAPACITORS
 lassign $cascodes - y1 - y2
 set ymiller [expr {($y1 + $y2) / 2.0}]
-capacitor 14 -22 $ymiller 1 16
-capacitor 14 22 $ymiller 0 16
+
+# The Miller capacitor sits above, and the one that rst adds in the reset below.
+set ycc [expr {$ymiller + 6.75}]
+set ycx [expr {$ymiller - 7.45}]
+capacitor 14 -22 $ycc 1 13
+capacitor 14 22 $ycc 0 13
+capacitor 14 -22 $ycx 1 12
+capacitor 14 22 $ycx 0 12
 resistor 10 -31 $ymiller
 resistor 10 31 $ymiller
 lassign $bottom - y1 - y2
@@ -580,6 +591,7 @@ riser da 25 V Q.g Q
 riser db 27 V Q.g Q
 riser vocm [lindex $track(Hn.g,vocm) 1] Hn.g V.g
 riser vfb 33.5 T1 T2 T3 T4 V.g string.vfb
+riser tail_gate 29.5 A.g A Q
 
 # TRIM LOOP CAPACITOR
 # Miller capacitor above the trim rows, its top plate on vg. The vg and vfb risers
@@ -615,8 +627,18 @@ rect metal4 [expr {[lindex $ends 0] - 0.21}] [expr {$ycross - 0.3}] [expr {[lind
 foreach sign {-1 1} half {p n} {
     # Miller top plate to the first stage output
     set x [expr {$sign * 6.5}]
-    via3 $x $ymiller
-    rect metal4 [expr {min($x, $sign * 15)}] [expr {$ymiller - 0.3}] [expr {max($x, $sign * 15)}] [expr {$ymiller + 0.3}]
+    via3 $x $ycc
+    rect metal4 [expr {min($x, $sign * 15)}] [expr {$ycc - 0.3}] [expr {max($x, $sign * 15)}] [expr {$ycc + 0.3}]
+
+    # The reset capacitor's top plate comes from its switch on metal4, because no metal3
+    # may pass within 1.34 um of the plates. Its bottom plate joins the Miller one on zp.
+    set xs [expr {$sign * 10.5}]
+    set yt [reach D cx$half $xs]
+    via2 $xs $yt
+    rect metal3 [expr {$xs - 0.2}] $ycx [expr {$xs + 0.2}] $yt
+    via3 $xs $ycx
+    rect metal4 [expr {min($xs, $sign * 15)}] [expr {$ycx - 0.3}] [expr {max($xs, $sign * 15)}] [expr {$ycx + 0.3}]
+    rect metal3 [expr {$sign * 28.6}] [expr {$ycx + 6}] [expr {$sign * 29.9}] [expr {$ycc - 6.5}]
 
     # nulling resistor, bottom plate above and output below
     set xr [expr {$sign * 31}]
@@ -691,10 +713,7 @@ pin outn 6 metal3 31 [expr {$ysense - 2}]
 pin vocm 7 metal4 0 $ycross
 trackpin pb 8 A.g
 
-# nb has no device in the schematic
-set y [lindex $track(A.g,pb) 0]
-rect metal2 [expr {$vssrail - 0.2}] [expr {$y - 0.3}] [expr {$vssrail + 0.4}] [expr {$y + 0.3}]
-pin nb 9 metal2 [expr {$vssrail + 0.1}] $y
+trackpin nb 9 Q.g
 
 trackpin cmfb1 10 J.g
 trackpin cmfb2 11 J.g
@@ -704,6 +723,7 @@ trackpin trim2 14 L2
 trackpin trim3 15 L2
 trackpin trim4 16 L1
 trackpin clr 17 D.g
+trackpin rst 18 D.g
 
 tracks
 select top cell

@@ -11,3 +11,20 @@ about 65 fF and 40 fF, and the mdac's output and summing-node tracks load the sa
 capacitors of 14 × 18.3 µm gave 70.9° but left the residue 42 ns from settling at ss_hot. The
 capacitors are now 14 × 16 µm, the area at which both rows hold on the extracted layout: 64.5°
 in reset at ff_cold and 33.9 ns of settling at ss_hot.
+
+## Compensation of the reset on its own
+
+The review of the drawn stage ran the loop at the crossings of the ranges and found 56.6° in the
+reset at ss, 1.71 V, 100 °C with low resistance and capacitance, while the residue took 40.2 ns to
+settle at ff, 1.71 V, 100 °C with high resistance and capacitance. Both follow from the constant-gm
+bias against MIM capacitors: gm/C goes as 1/(RC), so the reset crossover is highest with low RC and
+the amplify crossover lowest with high RC. One Miller capacitance cannot serve both, and the
+amplify loads had 77° to 82° of margin at every corner.
+
+The Miller capacitors are now 14 × 13 µm, and a second capacitor of 14 × 12 µm on each side joins
+them only while rst is high. Its top plate reaches xp through a 6/0.15 nfet, whose resistance adds
+to the nulling resistor; with 2 µm the reset margin was 54° at ss_hot_lowrc, because xp sits near
+0.8 V and the switch is weak there. In amplify the open top plate leaves only its small parasitic
+on xp. On the extracted layout the smallest differential margin is 70.8° (amplify at ss_hot_lowrc),
+the reset's 72.9° at the same corner, and the slowest residue settles in 28.9 ns (ss_hot), from
+`signoff sim signoff/residue.toml loop` and `settle` on the working tree of this change.
