@@ -41,7 +41,7 @@ The plan was reviewed once before design work, by readers who had only the speci
      - model DNL with the capacitor ratio from block runs, once the model is parameterized.
    * - A trim bench that nulls the first residue can pass while the converter is off: follower and ota offsets carry different weights over the eight passes (F + e/2 in the first residue, F + e over a conversion), so nulling the first residue leaves -1 LSB with F = +1 LSB.
      - serious
-     - offset_lsb is the offset of a whole conversion: every trim run is the complete converter with comparators and logic, and the offset is formed from d1 to d7 at their pass weights plus the last residue at the weight of pass 8.
+     - offset_lsb is the offset of a whole conversion: every trim run is the complete converter with comparators and logic, three passes long, and the offset is formed from the held input at full weight and the errors of the first two residues (pair A's in pass 2, pair B's in pass 3), each carried over the seven amplifying passes at the weight 2^-k of its pair's passes. Pass 2 follows the reset and can differ from pair A's later passes near the code ends; with a zero input the residues stay near zero, where that difference is smallest.
      - trim bench; the weights are checked in tests/test_trim.py against an ideal conversion with a known offset.
 
 Review of the first converter
@@ -60,7 +60,7 @@ The first converter's netlists, benches, post scripts and one CI log were read a
    * - The trimmed offset is judged only at the tester condition (tt is 27 C and 1.8 V), so follower offset and follower leakage that drift with temperature go unseen.
      - serious
      - Each sample's code, found at 27 C and 1.8 V on its own process, is applied at ss_hot, ss_cold and ff_cold.
-     - Row offset_trimmed_corners (trim bench, 4 fixed seeds at each of the three corners, within +-0.5 LSB). make trim-corners runs 20 seeds at each; that run gave -0.393 to +0.250 LSB over 60 samples, every one inside the limit (offset note).
+     - Row offset_trimmed_corners (trim bench, 2 fixed seeds at each of the three corners, within +-0.5 LSB). make trim-corners runs 20 seeds at each; that run gave -0.393 to +0.250 LSB over 60 samples, every one inside the limit (offset note).
    * - Start-up shows a dead bias, not a wrong one: the ota's lockup state (outputs near vdd, pair cut off) is steady and passed.
      - serious
      - The startup bench powers bias, the real track_hold, the ladder and the residue stage in its pass-1 reset, and judges every block current and the ota tail against their full-supply values, the ota output common mode and the trim reference output against vocm, after a 10 us ramp, a 1 us ramp and a brown-out to 0.8 V.

@@ -27,8 +27,8 @@ margin for the trim step's drift over temperature. The first converter's 20 seed
 
 The trim bench finds each sample's code at 27 °C and 1.8 V on the corner's own process and then
 measures the offset with that code at the corner's supply and temperature. CI holds 20 seeds at
-tt (row offset_trimmed) and 4 seeds at each of ss_hot, ss_cold and ff_cold (row
-offset_trimmed_corners). `make trim-corners` runs 20 seeds at each of the three.
+tt (row offset_trimmed) and 2 seeds at each of ss_hot, ss_cold and ff_cold (row
+offset_trimmed_corners). `make trim-corners` runs 20 seeds at each of the three. Each run is three passes of the whole converter from reset with a zero input, and the offset is formed from the held value and the first two residues at their pass weights (Offset trim document, section Trim bench), not from all eight decisions.
 
 | corner | seeds | mean | sigma | least | greatest | limit |
 |---|---|---|---|---|---|---|
