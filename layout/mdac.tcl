@@ -33,15 +33,14 @@ proc land {bank net x from} {
     return $y
 }
 
-# metal2 drop to a track
-proc drop {bank net x terms} {
-    set y [land $bank $net $x m2]
-    set far $y
+# metal2 drop to a track, run on without vias to any heights in reach
+proc drop {bank net x terms {reach {}}} {
+    set ends [concat [land $bank $net $x m2] $terms $reach]
     foreach term $terms {
         via via1 $x $term
-        if {abs($term - $y) > abs($far - $y)} {set far $term}
     }
-    rect m2 [expr {$x - 0.1}] $far [expr {$x + 0.1}] $y
+    rect m2 [expr {$x - 0.1}] [tcl::mathfunc::min {*}$ends] \
+        [expr {$x + 0.1}] [tcl::mathfunc::max {*}$ends]
 }
 
 # DEVICES
@@ -104,16 +103,22 @@ proc pair_columns {x} {
         {gap 2}
     }
 }
+# The reset switch couples its output into its sum node as a small capacitor beside Cf. A copy
+# held off (shielded tg, type stg) couples the other output into the same sum node, so the
+# two cancel for a differential residue. The pair faces sum drop to sum drop, so that each
+# sees the other's output drop across the same gap.
 set columns(1) [concat [pair_columns a] {
     {tg 4 thp sbp s_th s_th_b}
     {tg 4 outp sbp s_ota s_ota_b}
-    {tg 2 outp sump rst rst_b}
+    {stg 2 outp sump rst rst_b}
+    {stg 2 sump outn vss vdd}
     {tg 2 outp outn clr clr_b}
 }]
 set columns(-1) [concat [pair_columns b] {
     {tg 4 thn sbn s_th s_th_b}
     {tg 4 outn sbn s_ota s_ota_b}
-    {tg 2 outn sumn rst rst_b}
+    {stg 2 outn sumn rst rst_b}
+    {stg 2 sumn outp vss vdd}
 }]
 set inverters(1) {a_top a_amp a_rp a_rn a_rz s_th s_ota rst clr}
 set inverters(-1) {b_top b_amp b_rp b_rn b_rz}
@@ -194,10 +199,46 @@ foreach dir {1 -1} {
 # SWITCH BANKS
 # Devices are rotated so that the strips of an nfet and the pfet above it share two
 # drops. The nfet gate drops on the right and the pfet gate on the left.
+
+# Output drops of a shielded tg all run to the output track farther from the bank, so that the
+# reset switch and its copy match whichever output each lands on. A vss strap between the two
+# drops runs from the sum track past the pfet and ties to the bank's vss rail. The refn track
+# runs on over the pair, between the outn track and the sum tracks, as vdd does on the outp
+# side. A vss track there would run beside sumn and load it more than sump.
+proc shielded {dir x0 near far near_terms far_terms yp yrail} {
+    set reach [lindex $::track($dir,outp) 1]
+    if {abs([lindex $::track($dir,outn) 1] - $yp) > abs($reach - $yp)} {
+        set reach [lindex $::track($dir,outn) 1]
+    }
+    foreach net [list $near $far] x [list [expr {$x0 - 0.45}] [expr {$x0 + 0.45}]] \
+            terms [list $near_terms $far_terms] {
+        if {[string match out* $net]} {
+            drop $dir $net $x $terms $reach
+        } else {
+            drop $dir $net $x $terms
+            set sum [lindex $::track($dir,$net) 1]
+        }
+    }
+    tie $x0 [list $yrail] [list [expr {$sum - 0.5 * $dir}] [expr {$yp + 0.6 * $dir}]]
+    lappend ::span($dir,refn) [expr {$x0 + 1.0}]
+}
+
+# metal2 strap between vias to metal1, without a track
+proc tie {x terms {reach {}}} {
+    set ends [concat $terms $reach]
+    foreach term $terms {
+        via via1 $x $term
+    }
+    rect m2 [expr {$x - 0.1}] [tcl::mathfunc::min {*}$ends] \
+        [expr {$x + 0.1}] [tcl::mathfunc::max {*}$ends]
+}
+
 foreach dir {1 -1} {
     set orient [expr {$dir > 0 ? "90" : "90v"}]
     set yn [expr {$base($dir) + $dir * ($channel($dir) + 1.6)}]
     set yp [expr {$yn + 2.4 * $dir}]
+    set yrail [expr {$yn - 0.79 * $dir}]
+    set yvdd [expr {$yp + 0.89 * $dir}]
     set x $bank_x
     foreach column $columns($dir) {
         lassign $column type w near far gate gate_b
@@ -210,25 +251,38 @@ foreach dir {1 -1} {
         place $nfet($w) $orient $x0 $yn
         set near_terms [list [expr {$yn - 0.22 * $dir}]]
         set far_terms [list [expr {$yn + 0.22 * $dir}]]
-        if {$type eq "tg"} {
+        if {$type in {tg stg}} {
             place $pfet($w) $orient $x0 $yp
             lappend near_terms [expr {$yp - 0.32 * $dir}]
             lappend far_terms [expr {$yp + 0.32 * $dir}]
-            drop $dir $gate_b [expr {$x0 - $w / 2.0 - 0.19}] [list $yp]
+            set xgate [expr {$x0 - $w / 2.0 - 0.19}]
+            if {$gate_b eq "vdd"} {
+                tie $xgate [list $yp $yvdd]
+            } else {
+                drop $dir $gate_b $xgate [list $yp]
+            }
         }
-        drop $dir $near [expr {$x0 - 0.45}] $near_terms
-        drop $dir $far [expr {$x0 + 0.45}] $far_terms
-        drop $dir $gate [expr {$x0 + $w / 2.0 + 0.17}] [list $yn]
+        if {$type eq "stg"} {
+            shielded $dir $x0 $near $far $near_terms $far_terms $yp $yrail
+        } else {
+            drop $dir $near [expr {$x0 - 0.45}] $near_terms
+            drop $dir $far [expr {$x0 + 0.45}] $far_terms
+        }
+        set xgate [expr {$x0 + $w / 2.0 + 0.17}]
+        if {$gate eq "vss"} {
+            tie $xgate [list $yn $yrail]
+        } else {
+            drop $dir $gate $xgate [list $yn]
+        }
         set x [expr {$x0 + $half}]
     }
 
     # rails
-    set yrail [expr {$yn - 0.79 * $dir}]
     set xinv [expr {$x + 1.8}]
     rect m1 [expr {$bank_x - 1.4}] [expr {$yrail - 0.115}] $xinv [expr {$yrail + 0.115}]
     rect m1 [expr {$bank_x - 1.4}] [expr {$yp + 0.775 * $dir}] $x [expr {$yp + 1.005 * $dir}]
     drop $dir vss [expr {$bank_x - 1.2}] [list $yrail]
-    drop $dir vdd [expr {$bank_x - 0.6}] [list [expr {$yp + 0.89 * $dir}]]
+    drop $dir vdd [expr {$bank_x - 0.6}] [list $yvdd]
 
     # inverters and taps
     set flip [expr {$dir > 0 ? "0" : "v"}]
