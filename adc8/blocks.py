@@ -3,6 +3,7 @@ import math
 import os
 import re
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -15,7 +16,7 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # Kit matching of cap_mim_m3_1: sigma(dC/C) = 4.7e-3 um / sqrt(W L) for one unit of 7.75 x 7.75 um.
 # Cs and Cf are two units each, so each side's ratio has the unit's sigma, and the differential
-# ratio sigma / sqrt(2). The model takes 3 sigma, with pairs A and B apart in opposite directions.
+# ratio sigma / sqrt(2). The model bench takes 3 sigma with pairs A and B apart, in both directions.
 MIM_MATCHING_UM = 4.7e-3
 MIM_UNIT_UM = 7.75
 RATIO_SIGMA = MIM_MATCHING_UM / MIM_UNIT_UM / math.sqrt(2)
@@ -135,23 +136,51 @@ CONTROLS = ["a_bot", "a_top", "a_amp", "a_rp", "a_rn", "a_rz", "b_bot", "b_top",
             "b_rz", "s_th", "s_ota", "rst", "clr", "cmfb1", "cmfb2", "strobe"]
 RISE = 0.1e-9
 FIRST_EDGE = 100e-9
+READ_PASSES = (2, 3, 4, 5)
 
-# Held input and decisions of each conversion: (held, d1, d2). The first conversion after the
-# operating point starts from an unsettled stage and only warms it up. The steps span both signs
-# and up to a full-scale residue from reset.
-CONVERSIONS = [(0.0, 0, 0), (0.0, 0, 0), (0.2, 1, -1), (0.49, 1, 1), (-0.24, 0, -1)]
+# Each ratio is read from a pair of conversions that match up to the pass read and differ there
+# only in its decision, +1 against -1. An offset, an offset that follows the size of the
+# decision, and whatever the stage remembers of earlier passes are then alike in both and drop
+# out of the difference. The passes before the one read bring the residue back near zero with
+# steps of 0.125 and 0.25 V, and the pass read steps to about 0.5 V of either sign, so the
+# settling fit sees three sizes of step.
+HISTORY = {2: (0.0, ()), 3: (0.25, (1,)), 4: (0.125, (0, 1)), 5: (0.0625, (0, 0, 1))}
+
+
+def reading(number, decision):
+    held, decisions = HISTORY[number]
+    return held, decisions + (decision,)
+
+
+# The first conversion after the operating point starts from an unsettled stage and only warms
+# it up. Both conversions of a pair follow one that ended on the same full-scale residue. Pass 2
+# still reads what the residue before the pass-1 reset was (0.03% apart after -0.5 V and +0.5 V
+# on the extracted stage at tt, nothing on the schematic), so it is read after each and the two
+# are averaged.
+WARM_UP = (0.0, (0, 1))
+CONVERSIONS = [WARM_UP, reading(2, 1), reading(2, -1), reading(2, 1), reading(3, 1), reading(3, -1), reading(2, -1),
+               reading(4, 1), reading(5, 1), reading(5, -1), reading(4, -1)]
 TAIL = 8e-9
 
 
+class Read(NamedTuple):
+    conversion: int
+    pass_number: int
+    pair: str
+    decision: int
+    sampled: float   # edge at which the amplifying pair stopped sampling
+    end: float       # edge that ends the pass
+
+
 class Sequence:
-    """Switch controls of passes 1, 2 and 3 of each conversion, as phases times them."""
+    """Switch controls of passes 1 to 5 of each conversion, as phases times them."""
 
     def __init__(self, vdd):
         self.vdd = vdd
         self.events = {name: [(0.0, 0)] for name in CONTROLS}
         self.held = [(0.0, 0.0)]
-        self.trim = [(0.0, 0)]
         self.reads = []
+        self.conversions = 0
         self.time = FIRST_EDGE
         # the first pass 1 runs from time zero: pair A on the bus, ota in reset
         for name in ("a_bot", "a_top", "s_th", "rst"):
@@ -179,37 +208,37 @@ class Sequence:
             self.set(name, edge + 5.5e-9, 1)
 
     def sample(self, edge, period):
-        """The edge that starts pass 1: the ota is reset and pair A takes the held input."""
+        """The edge that starts pass 1: the ota is reset and pair A takes the held input.
+
+        A conversion may end with either pair amplifying, so both are released.
+        """
         self.set("a_bot", edge, 0)
         self.set("a_top", edge + 0.5e-9, 0)
-        for name in ("b_amp", "b_rp", "b_rn", "b_rz", "b_top", "b_bot", "s_ota"):
+        for name in ("a_amp", "a_rp", "a_rn", "a_rz", "b_amp", "b_rp", "b_rn", "b_rz", "b_top", "b_bot", "s_ota"):
             self.set(name, edge + 4.5e-9, 0)
         for name in ("rst", "s_th", "a_top", "a_bot"):
             self.set(name, edge + 5.5e-9, 1)
         self.set("clr", edge + 6e-9, 1)
         self.set("clr", edge + period / 2, 0)
 
-    def conversion(self, held, first, second, period, trim=0, first_pass=None):
-        """Passes 1 to 3 of one conversion; the held input is set while the bus is released."""
+    def conversion(self, held, decisions, period):
+        """Pass 1 and one pass for each decision; the held input is set while the bus is released."""
         edge = self.time
-        if self.reads:
-            change = edge - period + 10e-9
-            self.held.append((change, held))
-            self.trim.append((change, trim))
+        if self.conversions:
+            self.held.append((edge - period + 10e-9, held))
             self.sample(edge, period)
             self.clock(edge, period)
-            edge += first_pass or period
+            edge += period
         else:
             self.held = [(0.0, held)]
-            self.trim = [(0.0, trim)]
-        self.clock(edge, period)
-        self.amplify(edge, "a", "b", first)
-        self.reads.append(("first", edge + period, held, first, second))
-        edge += period
-        self.clock(edge, period)
-        self.amplify(edge, "b", "a", second)
-        self.reads.append(("second", edge + period, held, first, second))
-        self.time = edge + period
+        for index, decision in enumerate(decisions):
+            pair, other = ("a", "b") if index % 2 == 0 else ("b", "a")
+            self.clock(edge, period)
+            self.amplify(edge, pair, other, decision)
+            self.reads.append(Read(self.conversions, index + 2, pair, decision, edge, edge + period))
+            edge += period
+        self.conversions += 1
+        self.time = edge
 
     @staticmethod
     def pwl(name, points, scale):
@@ -223,13 +252,11 @@ class Sequence:
             level = new
         return f"v{name} {name} 0 pwl({' '.join(words)})"
 
-    def text(self, code_pins):
+    def text(self):
         lines = [self.pwl(f"src_{name}", points, self.vdd) for name, points in self.events.items()]
         lines.append(self.pwl("thp_src", [(at, 0.5 + held / 2) for at, held in self.held], 1))
         lines.append(self.pwl("thn_src", [(at, 0.5 - held / 2) for at, held in self.held], 1))
-        for bit in range(5):
-            lines.append(self.pwl(f"trim{bit}", [(at, code_pins(code)[bit]) for at, code in self.trim], self.vdd))
-        lines.append(f".tran 0.5n {self.time + 2e-9:.5e}")
+        lines.append(f".tran 1n {self.time + 2e-9:.5e}")
         return "\n".join(lines) + "\n"
 
 
@@ -246,73 +273,105 @@ def settled_value(early, middle, end):
     return settled if abs(settled - end) <= abs(end - early) else end
 
 
+class Reading(NamedTuple):
+    read: Read
+    sampled: float    # bus as the amplifying pair stopped sampling it
+    end: float        # residue at the end of the pass
+    settled: float
+    reference: float  # vrefp - vrefn on chip at the end of the pass
+
+
 def residue_readings(folder, sequence):
-    """Each pass's residue at its end and its settled value, from the tail of its last 17 ns.
+    """Each pass's input as sampled, its residue at the end and its settled value.
 
-    The tail is taken as one exponential through three points 8 ns apart. Where it has no
-    curvature left the end value is the settled one.
+    The settled value comes from one exponential through three points 8 ns apart in the last
+    17 ns of the pass. Where the tail has no curvature left the end value is the settled one.
     """
-    table = measure.read_table(folder / "residue.dat", ["time", "residue", "held", "vref_chip"])
-    rows = []
-    for kind, edge, held, first, second in sequence.reads:
-        early, middle, end = (float(np.interp(edge - 0.5e-9 - k * TAIL, table["time"], table["residue"]))
+    table = measure.read_table(folder / "residue.dat", ["time", "residue", "bus", "vref_chip"])
+    readings = []
+    for read in sequence.reads:
+        early, middle, end = (float(np.interp(read.end - 0.5e-9 - k * TAIL, table["time"], table["residue"]))
                               for k in (2, 1, 0))
-        settled = settled_value(early, middle, end)
-        reference = float(np.interp(edge - 0.5e-9, table["time"], table["vref_chip"]))
-        rows.append((held, first, second, end, settled, reference))
-    return rows
+        sampled = float(np.interp(read.sampled, table["time"], table["bus"]))
+        reference = float(np.interp(read.end - 0.5e-9, table["time"], table["vref_chip"]))
+        readings.append(Reading(read, sampled, end, settled_value(early, middle, end), reference))
+    return readings
 
 
-def pair_fit(inputs, decisions, outputs, vref_chip, k):
+class PairFit(NamedTuple):
+    ratio: float
+    offset: float
+    rms: float        # residual of the fit, V
+
+
+def pair_fit(inputs, decisions, outputs, references, k):
     """Ratio and offset of one pair from out = k ((1 + ratio) v - ratio d vref) + offset."""
-    inputs, decisions, outputs = (np.asarray(x, dtype=float) for x in (inputs, decisions, outputs))
-    matrix = np.column_stack([k * (inputs - decisions * vref_chip), np.ones(len(inputs))])
-    (ratio, offset), *_ = np.linalg.lstsq(matrix, outputs - k * inputs, rcond=None)
-    return ratio, offset
+    inputs, decisions, outputs, references = (np.asarray(x, dtype=float)
+                                              for x in (inputs, decisions, outputs, references))
+    references = np.broadcast_to(references, inputs.shape)
+    matrix = np.column_stack([k * (inputs - decisions * references), np.ones(len(inputs))])
+    target = outputs - k * inputs
+    (ratio, offset), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    rms = float(np.sqrt(np.mean((target - matrix @ [ratio, offset])**2)))
+    return PairFit(float(ratio), float(offset), rms)
 
 
 def residue(blocks, vdd, gain):
-    """Pair ratios, offset and settling of the residue stage at 16 MHz."""
-    from adc8 import trim
-
+    """Pair ratios in each pass read, offset and settling of the residue stage at 16 MHz."""
     sequence = Sequence(vdd)
-    for held, first, second in CONVERSIONS:
-        sequence.conversion(held, first, second, PERIOD)
-    folder, _ = blocks.run("residue", "benches/model_residue.sp",
-                           {"residue_controls.spice": sequence.text(trim.pins)})
-    rows = residue_readings(folder, sequence)[2:]
-    passes_a, passes_b = rows[0::2], rows[1::2]
+    for held, decisions in CONVERSIONS:
+        sequence.conversion(held, decisions, PERIOD)
+    folder, _ = blocks.run("residue", "benches/model_residue.sp", {"residue_controls.spice": sequence.text()})
+    readings = [reading for reading in residue_readings(folder, sequence) if reading.read.conversion > 0]
     k = 1 / (1 + 1 / (gain["ota_a0"] * BETA))
-    vref_chip = float(np.mean([row[5] for row in rows]))
 
-    # pair A amplifies the held input, pair B the first residue as it stood at the end of its pass
-    ratio_a, offset_a = pair_fit([row[0] for row in passes_a], [row[1] for row in passes_a],
-                                 [row[4] for row in passes_a], vref_chip, k)
-    ratio_b, offset_b = pair_fit([row[3] for row in passes_a], [row[2] for row in passes_b],
-                                 [row[4] for row in passes_b], vref_chip, k)
-    # One offset stands for both pairs, weighted as the passes carry each to the input.
-    weight_a = sum(2.0**-n for n in range(1, 8, 2))
-    weight_b = sum(2.0**-n for n in range(2, 8, 2))
-    offset = (weight_a * offset_a + weight_b * offset_b) / (weight_a + weight_b)
+    # the last pass of each conversion is the one read
+    last = {reading.read.conversion: reading for reading in readings}
+    fits = {}
+    for number in READ_PASSES:
+        chosen = [reading for reading in last.values() if reading.read.pass_number == number]
+        plus = [reading for reading in chosen if reading.read.decision == 1]
+        minus = [reading for reading in chosen if reading.read.decision == -1]
+        if not plus or len(plus) != len(minus) or len(chosen) != 2 * len(plus):
+            raise ValueError(f"residue: pass {number} is not read in pairs of decisions +1 and -1")
+        pairs = [pair_fit([first.sampled, second.sampled], [1, -1], [first.settled, second.settled],
+                          [first.reference, second.reference], k) for first, second in zip(plus, minus)]
+        fits[number] = PairFit(*np.mean(pairs, axis=0))
+
+    # Pair A follows the pass-1 reset only in pass 2. Pair B's passes 3 and 5 count alike.
+    ratio_b = (fits[3].ratio + fits[5].ratio) / 2
+    offset_b = (fits[3].offset + fits[5].offset) / 2
+    # one offset for the stage, weighted as the passes carry each residue to the input
+    weights = {"pass2": 2.0**-1, "a": sum(2.0**-n for n in (3, 5, 7)), "b": sum(2.0**-n for n in (2, 4, 6))}
+    offsets = {"pass2": fits[2].offset, "a": fits[4].offset, "b": offset_b}
+    offset = sum(weights[name] * offsets[name] for name in weights) / sum(weights.values())
 
     # settling error left at the end of each pass against the step it made
-    steps = [row[4] for row in passes_a] + [b[4] - a[3] for a, b in zip(passes_a, passes_b)]
-    errors = [row[3] - row[4] for row in passes_a + passes_b]
+    steps, errors, previous = [], [], {}
+    for reading in readings:
+        start = 0.0 if reading.read.pass_number == 2 else previous[reading.read.conversion]
+        steps.append(reading.settled - start)
+        errors.append(reading.end - reading.settled)
+        previous[reading.read.conversion] = reading.end
     steps, errors = np.array(steps), np.array(errors)
     linear, square = np.linalg.lstsq(np.column_stack([steps, steps * np.abs(steps)]), errors, rcond=None)[0]
 
-    return {"res_ratio_a": ratio_a, "res_ratio_b": ratio_b, "res_offset": offset,
-            "vref_chip": vref_chip, "res_settle_lin": linear, "res_settle_sq": square,
-            "res_offset_a": offset_a, "res_offset_b": offset_b,
-            "settle_fit_rms": float(np.sqrt(np.mean((errors - linear * steps - square * steps * np.abs(steps))**2)))}
+    values = {"res_ratio_a_pass2": fits[2].ratio, "res_ratio_a": fits[4].ratio, "res_ratio_b": ratio_b,
+              "res_offset": offset, "vref_chip": float(np.mean([reading.reference for reading in readings])),
+              "res_settle_lin": linear, "res_settle_sq": square,
+              "settle_fit_rms": float(np.sqrt(np.mean((errors - linear * steps - square * steps * np.abs(steps))**2)))}
+    for number, fit in fits.items():
+        name = f"{'a' if number % 2 == 0 else 'b'}_pass{number}"
+        values |= {f"ratio_{name}": fit.ratio, f"offset_{name}": fit.offset}
+    return values
 
 
 # ALL BLOCKS
 def parameters(folder, vdd, like_transistors=False):
-    """Every parameter of the model at this corner, from the block runs in folder.
+    """Every parameter of the model at this corner, from the block runs in folder, without mismatch.
 
-    like_transistors leaves out what a transient of the nominal netlist does not have: device
-    noise and the kit's 3 sigma capacitor mismatch.
+    like_transistors leaves out the device noise too, which a transient of the nominal netlist
+    does not have.
     """
     blocks = Blocks(folder)
     gain = ota_gain(blocks)
@@ -321,14 +380,29 @@ def parameters(folder, vdd, like_transistors=False):
         values.update(th_noise=0.0, res_noise=0.0, cmp_noise=0.0)
     else:
         values.update(noise(blocks))
-        values["res_ratio_a"] += 3 * RATIO_SIGMA
-        values["res_ratio_b"] -= 3 * RATIO_SIGMA
     return values
 
 
+def with_mismatch(values, sign):
+    """The values with the kit's 3 sigma capacitor mismatch, pair A moved by sign and pair B against it."""
+    moved = dict(values)
+    for name in ("res_ratio_a_pass2", "res_ratio_a"):
+        moved[name] += sign * 3 * RATIO_SIGMA
+    moved["res_ratio_b"] -= sign * 3 * RATIO_SIGMA
+    return moved
+
+
+RATIO_READINGS = ["ratio_a_pass2", "ratio_a_pass4", "ratio_b_pass3", "ratio_b_pass5"]
+
+
+def ratio_error_pct(values):
+    """Largest distance of a ratio reading from 1, in percent."""
+    return 100 * max(abs(values[name] - 1) for name in RATIO_READINGS)
+
+
 MODEL_NAMES = ["th_gain", "th_offset", "th_a2", "th_a3", "th_tau", "th_noise", "ladder_hi", "ladder_lo",
-               "cmp_hi_offset", "cmp_lo_offset", "cmp_noise", "res_ratio_a", "res_ratio_b", "res_beta_a",
-               "res_beta_b", "ota_a0", "vref_chip", "res_offset", "trim_step", "res_settle_lin",
+               "cmp_hi_offset", "cmp_lo_offset", "cmp_noise", "res_ratio_a_pass2", "res_ratio_a", "res_ratio_b",
+               "res_beta_a", "res_beta_b", "ota_a0", "vref_chip", "res_offset", "trim_step", "res_settle_lin",
                "res_settle_sq", "res_noise"]
 
 

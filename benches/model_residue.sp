@@ -7,7 +7,7 @@ adc8 residue stage block run for the model: static and settled transfer of pairs
 * The default tolerance, as in the converter run that the model is held against.
 
 * The model bench writes residue_controls.spice for each run: sources src_* for every switch
-* control, thp_src and thn_src for the held input, the trim pins and the .tran card.
+* control, thp_src and thn_src for the held input, and the .tran card.
 .include residue_controls.spice
 
 * SUPPLY AND REFERENCES
@@ -19,6 +19,13 @@ rrefn refn_src refn 10
 xladder refp refn t3 mid t5 ladder
 rvocm mid vocm 1
 rvcmi mid vcmi 1
+
+* TRIM AT CODE 0
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
 
 * TRACK-AND-HOLD STAND-IN
 * Held input through the follower's 1.5 kohm output resistance.
@@ -59,11 +66,11 @@ xcmplo vdd 0 sbp sbn t3 t5 strobe lo_p lo_n comparator
 set num_threads=1
 run
 let residue = v(outp) - v(outn)
-let held = v(thp_src) - v(thn_src)
+let bus = v(sbp) - v(sbn)
 let vref_chip = v(refp) - v(refn)
 set wr_singlescale
 set wr_vecnames
-wrdata residue.dat residue held vref_chip v(vdd)
+wrdata residue.dat residue bus vref_chip v(vdd)
 rusage time
 .endc
 

@@ -2,36 +2,34 @@
 `timescale 1ns/1ps
 
 module adc8_model #(
-  parameter real    VREF           = 0.5,          // V, nominal reference
-  parameter real    HOLD_GAIN      = 1.0,          // old name of TH_GAIN
-  parameter real    HIGH_OFFSET    = 0.0,          // old name of CMP_HI_OFFSET
-  parameter real    LOW_OFFSET     = 0.0,          // old name of CMP_LO_OFFSET
-  parameter real    TH_GAIN        = HOLD_GAIN,
-  parameter real    TH_OFFSET      = 0.0,          // V
-  parameter real    TH_A2          = 0.0,          // 1/V
-  parameter real    TH_A3          = 0.0,          // 1/V^2
-  parameter real    TH_TAU         = 0.0,          // ns
-  parameter real    TH_NOISE       = 0.0,          // V rms
-  parameter real    LADDER_HI      = VREF / 4.0,   // V
-  parameter real    LADDER_LO      = -VREF / 4.0,  // V
-  parameter real    CMP_HI_OFFSET  = HIGH_OFFSET,  // V
-  parameter real    CMP_LO_OFFSET  = LOW_OFFSET,   // V
-  parameter real    CMP_NOISE      = 0.0,          // V rms
-  parameter real    RES_RATIO_A    = 1.0,          // Cs/Cf
-  parameter real    RES_RATIO_B    = 1.0,
-  parameter real    RES_BETA_A     = 0.5,          // Cf/(Cs + Cf + Cpar)
-  parameter real    RES_BETA_B     = 0.5,
-  parameter real    OTA_A0         = 1.0e9,        // V/V
-  parameter real    VREF_CHIP      = VREF,         // V, vrefp - vrefn
-  parameter real    RES_OFFSET     = 0.0,          // V at the stage output
-  parameter real    TRIM_STEP      = 1.6e-3,       // V at the stage output per code
-  parameter integer TRIM           = 0,
-  parameter real    RES_SETTLE_LIN = 0.0,
-  parameter real    RES_SETTLE_SQ  = 0.0,          // 1/V
-  parameter real    RES_NOISE      = 0.0,          // V rms at the stage output
-  parameter integer SEED           = 1,
-  parameter real    STROBE_DELAY   = 1.0,          // ns after the clock edge
-  parameter real    REGISTER_DELAY = 5.5           // ns after the clock edge
+  parameter real    VREF              = 0.5,          // V, nominal reference
+  parameter real    TH_GAIN           = 1.0,
+  parameter real    TH_OFFSET         = 0.0,          // V
+  parameter real    TH_A2             = 0.0,          // 1/V
+  parameter real    TH_A3             = 0.0,          // 1/V^2
+  parameter real    TH_TAU            = 0.0,          // ns
+  parameter real    TH_NOISE          = 0.0,          // V rms
+  parameter real    LADDER_HI         = VREF / 4.0,   // V
+  parameter real    LADDER_LO         = -VREF / 4.0,  // V
+  parameter real    CMP_HI_OFFSET     = 0.0,          // V
+  parameter real    CMP_LO_OFFSET     = 0.0,          // V
+  parameter real    CMP_NOISE         = 0.0,          // V rms
+  parameter real    RES_RATIO_A_PASS2 = 1.0,          // Cs/Cf of pair A after the pass-1 reset
+  parameter real    RES_RATIO_A       = 1.0,          // Cs/Cf of pair A in passes 4, 6 and 8
+  parameter real    RES_RATIO_B       = 1.0,
+  parameter real    RES_BETA_A        = 0.5,          // Cf/(Cs + Cf + Cpar)
+  parameter real    RES_BETA_B        = 0.5,
+  parameter real    OTA_A0            = 1.0e9,        // V/V
+  parameter real    VREF_CHIP         = VREF,         // V, vrefp - vrefn
+  parameter real    RES_OFFSET        = 0.0,          // V at the stage output
+  parameter real    TRIM_STEP         = 1.6e-3,       // V at the stage output per code
+  parameter integer TRIM              = 0,
+  parameter real    RES_SETTLE_LIN    = 0.0,
+  parameter real    RES_SETTLE_SQ     = 0.0,          // 1/V
+  parameter real    RES_NOISE         = 0.0,          // V rms at the stage output
+  parameter integer SEED              = 1,
+  parameter real    STROBE_DELAY      = 1.0,          // ns after the clock edge
+  parameter real    REGISTER_DELAY    = 5.5           // ns after the clock edge
 ) (
   input  wire  clk,
   input  real  vin,      // differential input
@@ -47,35 +45,37 @@ module adc8_model #(
   localparam integer TRIM_LIMIT = 15;
 
   // SETTINGS
-  real    th_gain        = TH_GAIN;
-  real    th_offset      = TH_OFFSET;
-  real    th_a2          = TH_A2;
-  real    th_a3          = TH_A3;
-  real    th_tau         = TH_TAU;
-  real    th_noise       = TH_NOISE;
-  real    ladder_hi      = LADDER_HI;
-  real    ladder_lo      = LADDER_LO;
-  real    cmp_hi_offset  = CMP_HI_OFFSET;
-  real    cmp_lo_offset  = CMP_LO_OFFSET;
-  real    cmp_noise      = CMP_NOISE;
-  real    res_ratio_a    = RES_RATIO_A;
-  real    res_ratio_b    = RES_RATIO_B;
-  real    res_beta_a     = RES_BETA_A;
-  real    res_beta_b     = RES_BETA_B;
-  real    ota_a0         = OTA_A0;
-  real    vref_chip      = VREF_CHIP;
-  real    res_offset     = RES_OFFSET;
-  real    trim_step      = TRIM_STEP;
-  integer trim           = TRIM;
-  real    res_settle_lin = RES_SETTLE_LIN;
-  real    res_settle_sq  = RES_SETTLE_SQ;
-  real    res_noise      = RES_NOISE;
-  integer seed           = SEED;
+  real    th_gain           = TH_GAIN;
+  real    th_offset         = TH_OFFSET;
+  real    th_a2             = TH_A2;
+  real    th_a3             = TH_A3;
+  real    th_tau            = TH_TAU;
+  real    th_noise          = TH_NOISE;
+  real    ladder_hi         = LADDER_HI;
+  real    ladder_lo         = LADDER_LO;
+  real    cmp_hi_offset     = CMP_HI_OFFSET;
+  real    cmp_lo_offset     = CMP_LO_OFFSET;
+  real    cmp_noise         = CMP_NOISE;
+  real    res_ratio_a_pass2 = RES_RATIO_A_PASS2;
+  real    res_ratio_a       = RES_RATIO_A;
+  real    res_ratio_b       = RES_RATIO_B;
+  real    res_beta_a        = RES_BETA_A;
+  real    res_beta_b        = RES_BETA_B;
+  real    ota_a0            = OTA_A0;
+  real    vref_chip         = VREF_CHIP;
+  real    res_offset        = RES_OFFSET;
+  real    trim_step         = TRIM_STEP;
+  integer trim              = TRIM;
+  real    res_settle_lin    = RES_SETTLE_LIN;
+  real    res_settle_sq     = RES_SETTLE_SQ;
+  real    res_noise         = RES_NOISE;
+  integer seed              = SEED;
 
   // STATE
   logic   pass1_held  = 1'b0;  // sequencer state as registered by phases
   logic   parity_held = 1'b0;
   logic   last_held   = 1'b0;
+  logic   after_reset = 1'b0;  // the pass in place follows pass 1
   logic   high        = 1'b0;
   logic   low         = 1'b0;
   integer decision    = 0;
@@ -128,9 +128,10 @@ module adc8_model #(
   endtask
 
   // RESIDUE STAGE
-  function real residue(input real held, input integer d, input logic use_b, input real previous);
+  function real residue(input real held, input integer d, input logic use_b,
+                        input logic follows_reset, input real previous);
     real ratio, beta, target, step, output_value;
-    ratio        = use_b ? res_ratio_b : res_ratio_a;
+    ratio        = use_b ? res_ratio_b : follows_reset ? res_ratio_a_pass2 : res_ratio_a;
     beta         = use_b ? res_beta_b : res_beta_a;
     target       = ((1.0 + ratio) * held - ratio * d * vref_chip) / (1.0 + 1.0 / (ota_a0 * beta))
                    + res_offset + trim_step * trim;
@@ -160,6 +161,7 @@ module adc8_model #(
     #(REGISTER_DELAY - STROBE_DELAY);
     dhi         = high;
     dlo         = low;
+    after_reset = pass1_held;
     pass1_held  = pass1;
     parity_held = parity;
     last_held   = last;
@@ -167,37 +169,74 @@ module adc8_model #(
     if (pass1_held)
       ota_out = 0.0;
     else
-      ota_out = residue(parity_held ? pair_b : pair_a, decision, parity_held, ota_out);
+      ota_out = residue(parity_held ? pair_b : pair_a, decision, parity_held, after_reset, ota_out);
     bus = pass1_held ? sample : ota_out;
   end
 
   // RUNTIME SETTINGS
   function automatic bit set_real(input string name, input real value);
     set_real = 1'b1;
-    if      (name == "th_gain")        th_gain        = value;
-    else if (name == "th_offset")      th_offset      = value;
-    else if (name == "th_a2")          th_a2          = value;
-    else if (name == "th_a3")          th_a3          = value;
-    else if (name == "th_tau")         th_tau         = value;
-    else if (name == "th_noise")       th_noise       = value;
-    else if (name == "ladder_hi")      ladder_hi      = value;
-    else if (name == "ladder_lo")      ladder_lo      = value;
-    else if (name == "cmp_hi_offset")  cmp_hi_offset  = value;
-    else if (name == "cmp_lo_offset")  cmp_lo_offset  = value;
-    else if (name == "cmp_noise")      cmp_noise      = value;
-    else if (name == "res_ratio_a")    res_ratio_a    = value;
-    else if (name == "res_ratio_b")    res_ratio_b    = value;
-    else if (name == "res_beta_a")     res_beta_a     = value;
-    else if (name == "res_beta_b")     res_beta_b     = value;
-    else if (name == "ota_a0")         ota_a0         = value;
-    else if (name == "vref_chip")      vref_chip      = value;
-    else if (name == "res_offset")     res_offset     = value;
-    else if (name == "trim_step")      trim_step      = value;
-    else if (name == "res_settle_lin") res_settle_lin = value;
-    else if (name == "res_settle_sq")  res_settle_sq  = value;
-    else if (name == "res_noise")      res_noise      = value;
+    if      (name == "th_gain")           th_gain           = value;
+    else if (name == "th_offset")         th_offset         = value;
+    else if (name == "th_a2")             th_a2             = value;
+    else if (name == "th_a3")             th_a3             = value;
+    else if (name == "th_tau")            th_tau            = value;
+    else if (name == "th_noise")          th_noise          = value;
+    else if (name == "ladder_hi")         ladder_hi         = value;
+    else if (name == "ladder_lo")         ladder_lo         = value;
+    else if (name == "cmp_hi_offset")     cmp_hi_offset     = value;
+    else if (name == "cmp_lo_offset")     cmp_lo_offset     = value;
+    else if (name == "cmp_noise")         cmp_noise         = value;
+    else if (name == "res_ratio_a_pass2") res_ratio_a_pass2 = value;
+    else if (name == "res_ratio_a")       res_ratio_a       = value;
+    else if (name == "res_ratio_b")       res_ratio_b       = value;
+    else if (name == "res_beta_a")        res_beta_a        = value;
+    else if (name == "res_beta_b")        res_beta_b        = value;
+    else if (name == "ota_a0")            ota_a0            = value;
+    else if (name == "vref_chip")         vref_chip         = value;
+    else if (name == "res_offset")        res_offset        = value;
+    else if (name == "trim_step")         trim_step         = value;
+    else if (name == "res_settle_lin")    res_settle_lin    = value;
+    else if (name == "res_settle_sq")     res_settle_sq     = value;
+    else if (name == "res_noise")         res_noise         = value;
     else
       set_real = 1'b0;
+  endfunction
+
+  // A number is an optional sign, digits with at most one point, and an optional exponent. The
+  // text is checked here because Icarus and Verilator scan a malformed number differently.
+  function automatic bit is_number(input string text, input bit whole);
+    int i, digits;
+    i      = 0;
+    digits = 0;
+    if (i < text.len() && (text[i] == "+" || text[i] == "-"))
+      i++;
+    while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
+      i++;
+      digits++;
+    end
+    if (!whole && i < text.len() && text[i] == ".") begin
+      i++;
+      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
+        i++;
+        digits++;
+      end
+    end
+    if (digits == 0)
+      return 1'b0;
+    if (!whole && i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+      i++;
+      if (i < text.len() && (text[i] == "+" || text[i] == "-"))
+        i++;
+      digits = 0;
+      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
+        i++;
+        digits++;
+      end
+      if (digits == 0)
+        return 1'b0;
+    end
+    return i == text.len();
   endfunction
 
   function automatic string trimmed(input string text);
@@ -215,8 +254,8 @@ module adc8_model #(
   endfunction
 
   task automatic read_settings(input string path);
-    integer fd, line_number, equals, count, settings;
-    string  line, name, text, rest;
+    integer fd, line_number, equals, settings;
+    string  line, name, text;
     real    value;
 
     fd = $fopen(path, "r");
@@ -239,8 +278,7 @@ module adc8_model #(
         $fatal(1, "%s line %0d: expected name = value, read \"%s\"", path, line_number, line);
       name  = trimmed(line.substr(0, equals - 1));
       text  = trimmed(line.substr(equals + 1, line.len() - 1));
-      count = $sscanf(text, "%f%s", value, rest);
-      if (count != 1 || value != value || value > 1.0e300 || value < -1.0e300)
+      if (!is_number(text, 1'b0) || $sscanf(text, "%f", value) != 1 || value > 1.0e300 || value < -1.0e300)
         $fatal(1, "%s line %0d: value \"%s\" of %s is not a number", path, line_number, text, name);
 
       if (name == "trim") begin
@@ -257,8 +295,7 @@ module adc8_model #(
 
   function automatic integer integer_plusarg(input string name, input string text);
     integer value;
-    string  rest;
-    if ($sscanf(text, "%d%s", value, rest) != 1 || $isunknown(value))
+    if (!is_number(text, 1'b1) || $sscanf(text, "%d", value) != 1)
       $fatal(1, "+%s=%s is not an integer", name, text);
     return value;
   endfunction

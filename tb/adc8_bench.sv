@@ -29,17 +29,17 @@ module adc8_bench;
   // near zero and the pair must read as d = 0.
   adc8_lane #(.NAME("plan"))
     plan (clk, rst_n, vin, failures[0], checked[0], worst[0]);
-  adc8_lane #(.NAME("ideal"), .HOLD_GAIN(1.0), .HIGH_OFFSET(0.0), .LOW_OFFSET(0.0))
+  adc8_lane #(.NAME("ideal"), .TH_GAIN(1.0), .CMP_HI_OFFSET(0.0), .CMP_LO_OFFSET(0.0))
     ideal (clk, rst_n, vin, failures[1], checked[1], worst[1]);
-  adc8_lane #(.NAME("both_up"), .HOLD_GAIN(1.0), .HIGH_OFFSET(0.1), .LOW_OFFSET(0.1))
+  adc8_lane #(.NAME("both_up"), .TH_GAIN(1.0), .CMP_HI_OFFSET(0.1), .CMP_LO_OFFSET(0.1))
     both_up (clk, rst_n, vin, failures[2], checked[2], worst[2]);
-  adc8_lane #(.NAME("both_down"), .HOLD_GAIN(1.0), .HIGH_OFFSET(-0.1), .LOW_OFFSET(-0.1))
+  adc8_lane #(.NAME("both_down"), .TH_GAIN(1.0), .CMP_HI_OFFSET(-0.1), .CMP_LO_OFFSET(-0.1))
     both_down (clk, rst_n, vin, failures[3], checked[3], worst[3]);
-  adc8_lane #(.NAME("apart"), .HOLD_GAIN(1.0), .HIGH_OFFSET(0.1), .LOW_OFFSET(-0.1))
+  adc8_lane #(.NAME("apart"), .TH_GAIN(1.0), .CMP_HI_OFFSET(0.1), .CMP_LO_OFFSET(-0.1))
     apart (clk, rst_n, vin, failures[4], checked[4], worst[4]);
-  adc8_lane #(.NAME("together"), .HOLD_GAIN(1.0), .HIGH_OFFSET(-0.1), .LOW_OFFSET(0.1))
+  adc8_lane #(.NAME("together"), .TH_GAIN(1.0), .CMP_HI_OFFSET(-0.1), .CMP_LO_OFFSET(0.1))
     together (clk, rst_n, vin, failures[5], checked[5], worst[5]);
-  adc8_lane #(.NAME("crossed"), .HOLD_GAIN(1.0), .HIGH_OFFSET(-0.15), .LOW_OFFSET(0.15))
+  adc8_lane #(.NAME("crossed"), .TH_GAIN(1.0), .CMP_HI_OFFSET(-0.15), .CMP_LO_OFFSET(0.15))
     crossed (clk, rst_n, vin, failures[6], checked[6], worst[6]);
 
   function automatic real uniform();

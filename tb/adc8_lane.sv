@@ -2,10 +2,10 @@
 `timescale 1ns/1ps
 
 module adc8_lane #(
-  parameter string NAME        = "lane",
-  parameter real   HOLD_GAIN   = 0.997,
-  parameter real   HIGH_OFFSET = 0.03,
-  parameter real   LOW_OFFSET  = -0.03
+  parameter string NAME          = "lane",
+  parameter real   TH_GAIN       = 0.997,
+  parameter real   CMP_HI_OFFSET = 0.03,
+  parameter real   CMP_LO_OFFSET = -0.03
 ) (
   input  wire    clk,
   input  wire    rst_n,
@@ -34,10 +34,10 @@ module adc8_lane #(
   );
 
   adc8_model #(
-    .VREF        (VREF),
-    .HOLD_GAIN   (HOLD_GAIN),
-    .HIGH_OFFSET (HIGH_OFFSET),
-    .LOW_OFFSET  (LOW_OFFSET)
+    .VREF          (VREF),
+    .TH_GAIN       (TH_GAIN),
+    .CMP_HI_OFFSET (CMP_HI_OFFSET),
+    .CMP_LO_OFFSET (CMP_LO_OFFSET)
   ) analog (
     .clk    (clk),
     .vin    (vin),

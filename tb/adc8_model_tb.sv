@@ -52,22 +52,58 @@ module adc8_model_tb;
   integer  applied     = 0;
   integer  written     = 0;
 
+  // A number is an optional sign, digits with at most one point, and an optional exponent. The
+  // text is checked here because Icarus and Verilator scan a malformed number differently.
+  function automatic bit is_number(input string text, input bit whole);
+    int i, digits;
+    i      = 0;
+    digits = 0;
+    if (i < text.len() && (text[i] == "+" || text[i] == "-"))
+      i++;
+    while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
+      i++;
+      digits++;
+    end
+    if (!whole && i < text.len() && text[i] == ".") begin
+      i++;
+      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
+        i++;
+        digits++;
+      end
+    end
+    if (digits == 0)
+      return 1'b0;
+    if (!whole && i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+      i++;
+      if (i < text.len() && (text[i] == "+" || text[i] == "-"))
+        i++;
+      digits = 0;
+      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
+        i++;
+        digits++;
+      end
+      if (digits == 0)
+        return 1'b0;
+    end
+    return i == text.len();
+  endfunction
+
   function automatic real real_plusarg(input string name, input real fallback);
-    string text, rest;
+    string text;
     real   value;
     if (!$value$plusargs({name, "=%s"}, text))
       return fallback;
-    if ($sscanf(text, "%f%s", value, rest) != 1)
+    if (!is_number(text, 1'b0) || $sscanf(text, "%f", value) != 1)
       $fatal(1, "+%s=%s is not a number", name, text);
     return value;
   endfunction
 
   function automatic integer integer_plusarg(input string name);
-    string  text, rest;
+    string  text;
     integer value;
     if (!$value$plusargs({name, "=%s"}, text))
       $fatal(1, "+%s=N is required in mode %s", name, mode);
-    if ($sscanf(text, "%d%s", value, rest) != 1 || $isunknown(value))
+    if (!is_number(text, 1'b1) || $sscanf(text, "%d", value) != 1)
       $fatal(1, "+%s=%s is not an integer", name, text);
     return value;
   endfunction
@@ -84,7 +120,8 @@ module adc8_model_tb;
       line_number++;
       if ($sscanf(line, "%s", token) != 1 || token[0] == "#")
         continue;
-      if ($sscanf(line, "%f%s", value, rest) != 1)
+      if ($sscanf({line, " ;"}, "%s%s", token, rest) != 2 || rest != ";" || !is_number(token, 1'b0)
+          || $sscanf(token, "%f", value) != 1)
         $fatal(1, "%s line %0d: not a level: %s", path, line_number, line);
       levels.push_back(value);
     end
@@ -115,7 +152,7 @@ module adc8_model_tb;
       $fatal(1, "+mode=sine or +mode=steps is required");
     if (mode == "sine") begin
       conversions = integer_plusarg("samples");
-      input_bin   = integer_plusarg("bin");
+      input_bin   = longint'(integer_plusarg("bin"));
       amplitude   = real_plusarg("amp", amplitude);
       phase       = real_plusarg("phase", phase);
       if (conversions <= 0 || input_bin <= 0)
@@ -144,7 +181,7 @@ module adc8_model_tb;
     @(posedge clk);
     first_edge = $realtime;
 
-    #((conversions + 4) * 8 * PERIOD);
+    repeat ((conversions + 4) * 8) @(posedge clk);
     $fatal(1, "timed out with %0d of %0d codes", written, conversions);
   end
 

@@ -52,6 +52,7 @@ def bench(tmp_path_factory):
         assert len(values) == expected
         return values
 
+    run.image = image
     return run
 
 
@@ -77,7 +78,7 @@ def quantized(held, shift=0.0):
 
 IDEAL = dict(th_gain=1.0, th_offset=0.0, th_a2=0.0, th_a3=0.0, th_tau=0.0, th_noise=0.0,
              ladder_hi=VREF / 4, ladder_lo=-VREF / 4, cmp_hi_offset=0.0, cmp_lo_offset=0.0, cmp_noise=0.0,
-             res_ratio_a=1.0, res_ratio_b=1.0, res_beta_a=0.5, res_beta_b=0.5, ota_a0=1e9, vref_chip=VREF,
+             res_ratio_a_pass2=1.0, res_ratio_a=1.0, res_ratio_b=1.0, res_beta_a=0.5, res_beta_b=0.5, ota_a0=1e9, vref_chip=VREF,
              res_offset=0.0, trim_step=1.6e-3, trim=0, res_settle_lin=0.0, res_settle_sq=0.0, res_noise=0.0)
 
 
@@ -95,7 +96,8 @@ def reference(values, slopes, **changes):
             d = 1 if high and not low else -1 if low and not high else 0
             total = 2 * total + d
             pair = "a" if stage % 2 == 0 else "b"
-            ratio, beta = p["res_ratio_" + pair], p["res_beta_" + pair]
+            ratio = p["res_ratio_a_pass2"] if stage == 0 else p["res_ratio_" + pair]
+            beta = p["res_beta_" + pair]
             target = ((1.0 + ratio) * bus - ratio * d * p["vref_chip"]) / (1.0 + 1.0 / (p["ota_a0"] * beta)) \
                 + p["res_offset"] + p["trim_step"] * p["trim"]
             step = target - previous
@@ -148,7 +150,8 @@ def test_track_and_hold_follows_its_equation(bench):
 
 def test_every_parameter_together_follows_the_equations(bench):
     changes = dict(th_gain=0.997, th_offset=-2e-3, th_a2=0.02, th_tau=0.3, ladder_hi=0.13, ladder_lo=-0.118,
-                   cmp_hi_offset=0.03, cmp_lo_offset=-0.04, res_ratio_a=1.02, res_ratio_b=0.97,
+                   cmp_hi_offset=0.03, cmp_lo_offset=-0.04, res_ratio_a_pass2=0.985, res_ratio_a=1.02,
+                   res_ratio_b=0.97,
                    res_beta_a=0.45, res_beta_b=0.47, ota_a0=300.0, vref_chip=0.4993, res_offset=1e-3,
                    trim_step=1.5e-3, trim=-3, res_settle_lin=-2e-3, res_settle_sq=4e-3)
     assert np.array_equal(bench(params=changes), reference(*sine(), **changes))
@@ -175,6 +178,17 @@ def test_ratio_error_of_pair_b_gives_dnl_errors(bench):
     errors = dnl(bench(params=dict(res_ratio_b=1.1), levels=RAMP), 16)
     assert np.max(np.abs(errors)) >= 0.5
     assert np.sum(errors == -1) > 0
+
+
+@pytest.mark.parametrize("name", ["res_ratio_a_pass2", "res_ratio_a"])
+def test_each_ratio_of_pair_a_acts_on_its_own_passes(bench, ideal, name):
+    # pass 2 alone against passes 4, 6 and 8, each held against the equations
+    held, slopes = sine()
+    codes = bench(params={name: 1.03})
+    assert np.array_equal(codes, reference(held, slopes, **{name: 1.03}))
+    assert not np.array_equal(codes, ideal)
+    other = "res_ratio_a" if name == "res_ratio_a_pass2" else "res_ratio_a_pass2"
+    assert not np.array_equal(codes, reference(held, slopes, **{other: 1.03}))
 
 
 def test_stage_offset_and_trim_move_the_codes_up(bench, ideal):
@@ -215,8 +229,10 @@ def test_comparator_noise_has_its_rms_at_the_last_decision(bench):
 # PARAMETER FILE
 @pytest.mark.parametrize("text, message", [("th_gain = 1\nth_gian = 1\n", "unknown parameter th_gian"),
                                            ("th_gain = 1.0 V\n", "is not a number"),
+                                           ("th_gain = 1.0.5\n", "is not a number"),
                                            ("th_gain 1.0\n", "expected name = value"),
-                                           ("trim = 2.5\n", "trim must be an integer")])
+                                           ("trim = 2.5\n", "trim must be an integer"),
+                                           ("hold_gain = 1.0\n", "unknown parameter hold_gain")])
 def test_bad_parameter_file_stops_the_run(bench, tmp_path, text, message):
     path = tmp_path / "bad.txt"
     path.write_text("# model\n\n" + text)
@@ -229,3 +245,71 @@ def test_missing_parameter_file_stops_the_run(bench, tmp_path):
     result = bench(plusargs=(f"+params={tmp_path / 'none.txt'}",), samples=8, check=False)
     assert result.returncode != 0
     assert "cannot open parameter file" in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("plusarg, message", [("+trim=4x", "is not an integer"), ("+seed=2.5", "is not an integer")])
+def test_bad_plusarg_stops_the_run(bench, plusarg, message):
+    result = bench(plusargs=(plusarg,), samples=8, check=False)
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+
+
+# VERILATOR
+# The model bench runs its long records in Verilator, so both simulators must read the same
+# settings and give the same codes.
+@pytest.fixture(scope="module")
+def verilated(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH, so the model bench's simulator cannot be checked")
+    from adc8 import model_bench
+    return model_bench.Model(tmp_path_factory.mktemp("verilated"), "verilator")
+
+
+NOISY = dict(IDEAL, th_gain=0.997, th_offset=-2e-3, th_a2=0.02, th_tau=0.3, th_noise=0.5 * LSB, cmp_noise=2e-3,
+             res_ratio_a_pass2=0.985, res_ratio_a=1.01, res_ratio_b=0.99, ota_a0=3e3, res_offset=1e-3, trim=-3,
+             res_settle_lin=-2e-3, res_settle_sq=4e-3, res_noise=0.2 * LSB)
+
+
+def test_verilator_gives_the_codes_of_icarus(bench, verilated, tmp_path):
+    path = tmp_path / "noisy.params"
+    path.write_text("".join(f"{name} = {value!r}\n" for name, value in NOISY.items()))
+    icarus = bench(params=NOISY, samples=SAMPLES, plusargs=("+seed=5", "+trim=2"))
+    codes = verilated.run("noisy", path, ["+mode=sine", f"+samples={SAMPLES}", f"+bin={BIN}"], trim=2)
+    assert len(set(codes)) > 200
+    assert np.array_equal(codes, bench(params=NOISY, samples=SAMPLES, plusargs=("+seed=20261223", "+trim=2")))
+    assert not np.array_equal(codes, icarus)
+
+
+def test_verilator_reads_levels_like_icarus(bench, verilated, tmp_path):
+    levels = RAMP[::37]
+    path = tmp_path / "levels.txt"
+    path.write_text("# ramp\n\n" + "".join(f"{level!r}\n" for level in levels))
+    params = tmp_path / "ideal.params"
+    params.write_text("".join(f"{name} = {value!r}\n" for name, value in IDEAL.items()))
+    codes = verilated.run("levels", params, ["+mode=steps", f"+levels={path}"])
+    assert np.array_equal(codes, bench(levels=levels))
+
+
+@pytest.mark.parametrize("text, message", [("th_gain = 1.0 V\n", "is not a number"),
+                                           ("th_gain = 1.0.5\n", "is not a number"),
+                                           ("trim = 2.5\n", "trim must be an integer")])
+def test_verilator_refuses_what_icarus_refuses(verilated, tmp_path, text, message):
+    path = tmp_path / "bad.params"
+    path.write_text(text)
+    with pytest.raises(RuntimeError):
+        verilated.run("bad", path, ["+mode=sine", "+samples=8", "+bin=3"])
+    assert message in (verilated.folder / "bad.log").read_text()
+
+
+@pytest.mark.parametrize("level", ["0.1 V", "0.1.2"])
+def test_bad_level_stops_both_simulators(bench, verilated, tmp_path, level):
+    path = tmp_path / "levels.txt"
+    path.write_text(f"0.0\n{level}\n")
+    result = subprocess.run(["vvp", "-n", str(bench.image), "+mode=steps", f"+levels={path}",
+                             f"+codes={tmp_path / 'codes.txt'}"], capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0 and "line 2: not a level" in result.stdout + result.stderr
+    params = tmp_path / "ideal.params"
+    params.write_text("trim = 0\n")
+    with pytest.raises(RuntimeError):
+        verilated.run("bad_levels", params, ["+mode=steps", f"+levels={path}"])
+    assert "line 2: not a level" in (verilated.folder / "bad_levels.log").read_text()

@@ -72,7 +72,7 @@ d_cosim starts every input of the Verilog at 0, so the logic is in reset at time
 
 ## Model
 
-model/adc8_model.sv is the real-number model of the analog side, described in the document "Real-number model". It follows the sequencer outputs as phases would: it registers them 5.5 ns after each edge, holds the input at the edge after pass 8, strobes the comparators 1 ns after each edge on whatever drives the sample bus, and builds each residue from the pair that sampled in the pass before. A sequencing error in the logic therefore shows up as wrong codes. The logic bench sets only the hold gain and the comparator offsets of each lane, through the module parameters HOLD_GAIN, HIGH_OFFSET and LOW_OFFSET, and leaves the rest ideal.
+model/adc8_model.sv is the real-number model of the analog side, described in the document "Real-number model". It follows the sequencer outputs as phases would: it registers them 5.5 ns after each edge, holds the input at the edge after pass 8, strobes the comparators 1 ns after each edge on whatever drives the sample bus, and builds each residue from the pair that sampled in the pass before. A sequencing error in the logic therefore shows up as wrong codes. The logic bench sets only the hold gain and the comparator offsets of each lane, through the module parameters TH_GAIN, CMP_HI_OFFSET and CMP_LO_OFFSET, and leaves the rest ideal.
 
 ## Verification
 
