@@ -56,10 +56,13 @@ load mdac
 
 # FLOORPLAN
 # Unit names: pair (a, b), side (p, n), role (s for Cs, f for Cf).
+# Rows that touch couple about 30 aF from a unit's plate into its neighbour's bottom plate.
+# Pair b's rows are placed so that each bottom plate touches as many units of the other pair's
+# p side as of its n side, role by role, which mirror-image rows cannot give.
 set grid {
     {ap_s ap_f an_f an_s}
-    {bn_s bn_f bp_f bp_s}
-    {bp_s bp_f bn_f bn_s}
+    {bn_s bp_s bp_f bn_f}
+    {bn_f bp_f bp_s bn_s}
     {an_s an_f ap_f ap_s}
 }
 set pitch_x 18.0          ;# unit plus its lane channel on the west
@@ -81,20 +84,24 @@ set m1nets(-1) {b_bot b_amp b_amp_b b_top b_top_b b_rp b_rp_b b_rn b_rn_b b_rz b
     s_th s_th_b s_ota s_ota_b rst rst_b}
 
 # The n side repeats the p side's column order rather than mirroring it, so that each
-# summing-node drop has the same gate drop beside it on both sides. A gap keeps the groups apart.
+# summing-node drop has the same gate drop beside it on both sides. A vss strap (type shield)
+# stands between each summing-node drop and the next column's drops, which otherwise add
+# 0.1 fF beside Cf, and between the groups.
 proc pair_columns {x} {
     string map [list @ $x] {
         {n 2 bot_@p vcmi @_bot}
         {n 2 bot_@p sump @_amp}
+        {shield 1}
         {tg 2 cf_@p outp @_amp @_amp_b}
         {tg 2 cf_@p sbp @_top @_top_b}
         {tg 2 cs_@p sbp @_top @_top_b}
         {tg 2 cs_@p refp @_rp @_rp_b}
         {tg 2 cs_@p refn @_rn @_rn_b}
         {tg 2 cs_@p cs_@n @_rz @_rz_b}
-        {gap 2}
+        {shield 2}
         {n 2 bot_@n vcmi @_bot}
         {n 2 bot_@n sumn @_amp}
+        {shield 1}
         {tg 2 cf_@n outn @_amp @_amp_b}
         {tg 2 cf_@n sbn @_top @_top_b}
         {tg 2 cs_@n sbn @_top @_top_b}
@@ -179,6 +186,7 @@ for {set i 0} {$i < 6} {incr i} {
             rect m3 [expr {$lane - 0.19}] [expr {$ytab - 0.19}] $start [expr {$ytab + 0.19}]
             via via3 $lane $ytab
             set ytrack [land $dir $net $lane m4]
+            lappend lanes $lane
             rect m4 [expr {$lane - 0.19}] $ytab [expr {$lane + 0.19}] $ytrack
         }
         if {$r == 0} {
@@ -239,10 +247,16 @@ foreach dir {1 -1} {
     set yp [expr {$yn + 2.4 * $dir}]
     set yrail [expr {$yn - 0.79 * $dir}]
     set yvdd [expr {$yp + 0.89 * $dir}]
+    set below [expr {[lindex $track($dir,sump) 1] - 0.5 * $dir}]
     set x $bank_x
     foreach column $columns($dir) {
         lassign $column type w near far gate gate_b
         if {$type eq "gap"} {
+            set x [expr {$x + $w}]
+            continue
+        }
+        if {$type eq "shield"} {
+            tie [expr {$x + $w / 2.0}] [list $yrail] [list $below [expr {$yn + 0.6 * $dir}]]
             set x [expr {$x + $w}]
             continue
         }
@@ -261,6 +275,9 @@ foreach dir {1 -1} {
             } else {
                 drop $dir $gate_b $xgate [list $yp]
             }
+        }
+        if {$type eq "n" && [string match sum? $far]} {
+            lappend amplify($dir) [expr {$x0 + 0.45}]
         }
         if {$type eq "stg"} {
             shielded $dir $x0 $near $far $near_terms $far_terms $yp $yrail
@@ -317,6 +334,31 @@ foreach net [concat $m1nets(1) $m3nets(1)] {
 }
 
 # TRACKS
+# Tracks run past every lane and drop that could cross them, so that what crosses a track
+# depends on the track order alone, which reads the same with p and n swapped. The plate
+# tracks span the lanes and both amplify switches. Both sum tracks and the output tracks
+# run to the bank's last sum landing, and the static tracks beside them further still.
+foreach dir {1 -1} {
+    set plates [list {*}$lanes {*}$amplify($dir)]
+    foreach key [concat [array names track $dir,c?_*] [array names track $dir,bot_*] \
+            [array names track $dir,out?] [array names track $dir,sb?]] {
+        lappend span($key) [tcl::mathfunc::min {*}$plates] [tcl::mathfunc::max {*}$plates]
+    }
+    set sums [tcl::mathfunc::max {*}$span($dir,sump) {*}$span($dir,sumn)]
+    foreach net {sump sumn outp outn} {
+        lappend span($dir,$net) $sums
+    }
+    set ends {}
+    foreach net $m3nets($dir) {
+        if {![string match th? $net]} {
+            lappend ends {*}$span($dir,$net)
+        }
+    }
+    foreach net {vdd vss vcmi refp refn} {
+        lappend span($dir,$net) [tcl::mathfunc::max {*}$ends]
+    }
+}
+
 foreach key [array names span] {
     lassign $track($key) layer y
     set h [expr {$layer eq "m1" ? 0.16 : 0.19}]
