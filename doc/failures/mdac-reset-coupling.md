@@ -176,3 +176,14 @@ The mdac grows from 13060 µm² to 13280 µm² (`signoff run signoff/residue.tom
 drc,lvs,pex`, clean in Magic and KLayout DRC and netgen LVS). The two mdac fault patches still
 apply, and the unit wired into pair B still fails LVS in a patched copy. The whole sign-off
 (`signoff run` on either configuration) and the model's DNL were not rerun.
+
+With this layout and the model bench's own reading (two conversions that differ only in the
+decision of the pass read, Real-number model document), `signoff sim signoff/adc8.toml model`
+on commit 0ceaacf gave every pair within 0.073% of 1.000 over the four converter corners:
+
+| corner | A, pass 2 | A, pass 4 | B, pass 3 | B, pass 5 | ratio_error_pct |
+|---|---|---|---|---|---|
+| tt | 0.99971 | 0.99963 | 0.99944 | 0.99945 | 0.056 |
+| ss_hot | 0.99947 | 0.99941 | 0.99927 | 0.99928 | 0.073 |
+| ss_cold | 0.99965 | 0.99958 | 0.99938 | 0.99945 | 0.062 |
+| ff_cold | 0.99962 | 0.99968 | 0.99938 | 0.99948 | 0.062 |
