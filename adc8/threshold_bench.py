@@ -9,15 +9,18 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from adc8 import measure
-from adc8.trim_bench import FIRST_SAMPLE, PERIOD, Runner, first_conversion
+from adc8.trim_bench import FIRST_SAMPLE, PERIOD, READ_BEFORE_EDGE, Runner, first_conversion, value_at
 
-BRACKET = 1.5e-3           # each side of the nominal threshold, at the input
-STEPS = 5                  # bisections, to 0.094 mV of input
-SHORT_STOP = FIRST_SAMPLE + 2 * PERIOD + 2e-9
-FULL_STOP = FIRST_SAMPLE + (measure.LATENCY_EDGES + 1) * PERIOD + 2e-9
+BRACKET = 0.75e-3          # first bracket, each side of the nominal threshold, at the input
+REACH = 1.5e-3             # farthest the search goes, each side
+RESOLUTION = BRACKET / 8   # final bracket, 0.094 mV of input
+# d1 enters the phases register 5.2 ns after the edge that starts pass 2, at the trip point as well,
+# and stays there until pass 3. The code and valid change within 0.2 ns of their edge. Each is read
+# 10 ns after its edge, and a run stops 2 ns later.
+SETTLED = 10e-9
+SHORT_STOP = FIRST_SAMPLE + PERIOD + SETTLED + 2e-9
+FULL_STOP = FIRST_SAMPLE + measure.LATENCY_EDGES * PERIOD + SETTLED + 2e-9
 COLUMNS = ["time", "v(clk)", "v(xadc.dhi)", "v(xadc.dlo)", "bus", "residue", "v(vdd)", "v(valid)"] + [
     f"v(code{bit})" for bit in range(8)]
 
@@ -25,28 +28,44 @@ COLUMNS = ["time", "v(clk)", "v(xadc.dhi)", "v(xadc.dlo)", "bus", "residue", "v(
 def first_reading(path):
     """d1 and the held value of the conversion that samples at the first edge after reset."""
     table = measure.read_table(path, COLUMNS)
-    edges, first, level, read = first_conversion(path, table, 2)
-    decision = int(read("v(xadc.dhi)", first + 2) > level) - int(read("v(xadc.dlo)", first + 2) > level)
-    return decision, read("bus", first + 1), table, edges, first, level
+    sample, level = first_conversion(path, table, PERIOD + SETTLED)
+    moment = sample + PERIOD + SETTLED
+    decision = (int(value_at(path, table, "v(xadc.dhi)", moment) > level)
+                - int(value_at(path, table, "v(xadc.dlo)", moment) > level))
+    held = value_at(path, table, "bus", sample + PERIOD - READ_BEFORE_EDGE)
+    return decision, held, table, sample, level
 
 
 def first_code(path):
     """The code of the first conversion, read while valid is high."""
-    _, _, table, edges, first, level = first_reading(path)
+    _, _, table, sample, level = first_reading(path)
     start = measure.crossings(table["time"], table["v(valid)"], level)
-    start = start[start > edges[first]]
+    start = start[start > sample]
     if start.size == 0:
         raise ValueError(f"{path}: no valid code after the first conversion")
-    middle = start[0] + PERIOD / 2
-    return sum(int(np.interp(middle, table["time"], table[f"v(code{bit})"]) > level) << bit for bit in range(8))
+    moment = start[0] + SETTLED
+    return sum(int(value_at(path, table, f"v(code{bit})", moment) > level) << bit for bit in range(8))
 
 
-def bisect(decide, low, high):
-    """Narrow [low, high] around the input at which decide() changes, STEPS times."""
+def bisect(decide, nominal, above):
+    """Bracket the input near nominal at which decide() changes, and narrow it to RESOLUTION.
+
+    above is the decision on the high side of the trip. A first bracket that misses the trip is
+    moved once, out to REACH on the side its decisions point to. The moved bracket is half as wide,
+    so every search within reach takes six decisions.
+    """
+    low, high = nominal - BRACKET, nominal + BRACKET
     at_low, at_high = decide(low), decide(high)
+    if at_low == at_high and at_low == above:
+        low, high, at_high = nominal - REACH, low, at_low
+        at_low = decide(low)
+    elif at_low == at_high:
+        low, high, at_low = high, nominal + REACH, at_high
+        at_high = decide(high)
     if at_low == at_high:
-        raise ValueError(f"the decision is {at_low} at both {low * 1e3:+.3f} and {high * 1e3:+.3f} mV")
-    for _ in range(STEPS):
+        raise ValueError(f"the decision is {at_low} from {low * 1e3:+.3f} to {high * 1e3:+.3f} mV, "
+                         f"within {REACH * 1e3:g} mV of {nominal * 1e3:+.3f} mV")
+    while high - low > 1.001 * RESOLUTION:
         middle = (low + high) / 2
         if decide(middle) == at_low:
             low = middle
@@ -72,15 +91,15 @@ def main():
             return decision
 
         nominal = sign * measure.VREF / 4
-        low, high = bisect(decide, nominal - BRACKET, nominal + BRACKET)
+        low, high = bisect(decide, nominal, above=1 if sign > 0 else 0)
         vin = (low + high) / 2
         path = runner.run(f"{label}_trip", 0, corner_temp, corner_vdd, vin, FULL_STOP)
-        decision, bus, table, edges, first, level = first_reading(path)
+        decision, bus, table, sample, level = first_reading(path)
         code = first_code(path)
         error = code - int(measure.ideal_code(vin))
         decisions, last = measure.conversion_reading(
             table["time"], table["v(clk)"], table["v(xadc.dhi)"], table["v(xadc.dlo)"], table["residue"],
-            edges[first], 2 * level)
+            sample, 2 * level)
         static = measure.conversion_offset_lsb(decisions, last, vin)
         distance = abs(held[high] - held[low]) / 2
         print(f"{label} threshold: input {vin * 1e3:+.4f} mV, held {bus * 1e3:+.4f} mV within "

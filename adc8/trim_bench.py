@@ -21,8 +21,10 @@ TESTER_VDD = 1.8
 PERIOD = 62.5e-9
 # The first rising edge after reset samples; reset is released 20 ns before it.
 FIRST_SAMPLE = 25.25e-9
-STOP = FIRST_SAMPLE + 3 * PERIOD + 2e-9
 READ_BEFORE_EDGE = 0.5e-9
+# A run stops 0.15 ns after its last reading, before the clock source starts the edge that ends
+# pass 3. The switching after that edge would take about a twentieth of the run's time points.
+STOP = FIRST_SAMPLE + 3 * PERIOD - 0.35e-9
 COLUMNS = ["time", "v(clk)", "v(xadc.dhi)", "v(xadc.dlo)", "bus", "residue", "v(vd)", "v(vdd)"]
 
 # the start-up settings that every sky130 run here uses
@@ -63,7 +65,9 @@ xlv valid 0 0 vdd vdd ncv sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 set xtrtol={trtol}
-option klu
+* The direct operating point never converges, and gmin stepping starts again from zero, so the
+* hundred direct iterations are skipped.
+option klu noopiter
 tran {step} {stop}
 let bus = v(xadc.xcore.sbp) - v(xadc.xcore.sbn)
 let residue = v(xadc.xcore.outp) - v(xadc.xcore.outn)
@@ -96,35 +100,46 @@ def simulate(folder, deck, root, logic=None):
     return text
 
 
-def first_conversion(path, table, passes):
-    """Clock edges of a run, the index of the first conversion's sampling edge, the logic level,
-    and a reader of any column just before a given edge. The record must hold that many passes."""
+def first_conversion(path, table, span):
+    """Sampling edge of the conversion that starts at the first edge after reset, and the logic
+    level. The record must reach span seconds past that edge."""
     time = table["time"]
     level = float(np.median(table["v(vdd)"])) / 2
     edges = measure.crossings(time, table["v(clk)"], level)
-    first = int(np.argmin(np.abs(edges - FIRST_SAMPLE)))
-    if abs(edges[first] - FIRST_SAMPLE) > PERIOD / 4 or first + passes >= len(edges):
+    if edges.size == 0:
+        raise ValueError(f"{path}: no clock edge")
+    sample = float(edges[np.argmin(np.abs(edges - FIRST_SAMPLE))])
+    if abs(sample - FIRST_SAMPLE) > PERIOD / 4 or time[-1] < sample + span:
         raise ValueError(f"{path}: the conversion's clock edges are missing")
+    return sample, level
 
-    def read(name, edge):
-        return float(np.interp(edges[edge] - READ_BEFORE_EDGE, time, table[name]))
 
-    return edges, first, level, read
+def value_at(path, table, name, moment):
+    """A column at one moment inside the record."""
+    time = table["time"]
+    if not time[0] <= moment <= time[-1]:
+        raise ValueError(f"{path}: {moment * 1e9:.2f} ns lies outside the record")
+    return float(np.interp(moment, time, table[name]))
 
 
 def offset_from_run(path):
     """Offset of the first conversion in a run's data, in LSB, with its held value and residues."""
     table = measure.read_table(path, COLUMNS)
-    time = table["time"]
-    edges, first, level, read = first_conversion(path, table, 3)
+    last = 3 * PERIOD - READ_BEFORE_EDGE
+    sample, level = first_conversion(path, table, last)
+
+    # Readings are taken just before the edges that end passes 1 to 3. The clock source is
+    # periodic, so each edge lies a whole number of periods after the sampling edge.
+    def read(name, passes):
+        return value_at(path, table, name, sample + passes * PERIOD - READ_BEFORE_EDGE)
 
     # d1 and d2 sit in the phases register at the edges that start passes 3 and 4
-    for edge in (first + 2, first + 3):
-        if read("v(xadc.dhi)", edge) > level or read("v(xadc.dlo)", edge) > level:
+    for passes in (2, 3):
+        if read("v(xadc.dhi)", passes) > level or read("v(xadc.dlo)", passes) > level:
             raise ValueError(f"{path}: a decision fired on a zero input")
-    held = read("bus", first + 1)
-    residues = (read("residue", first + 2), read("residue", first + 3))
-    vin = float(np.interp(edges[first], time, table["v(vd)"]))
+    held = read("bus", 1)
+    residues = (read("residue", 2), read("residue", 3))
+    vin = value_at(path, table, "v(vd)", sample)
     return measure.residue_offset_lsb(held, *residues, vin), held, residues
 
 

@@ -65,10 +65,14 @@ xlv valid 0 0 vdd vdd ncv sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 * XSPICE would cut trtol to 1 for the logic's A device; 3 halves the run and keeps every level's
-* static error within 0.075 LSB of trtol = 1 (failure note "The converter's time step").
+* static error within 0.075 LSB of trtol = 1. The 2 ns print step, which also caps the time step,
+* saves a quarter of the time points, all between the clock edges, and keeps every level within
+* 0.075 LSB of a 0.5 ns step (failure note "The converter's time step").
+* The direct operating point never converges, and gmin stepping starts again from zero, so the
+* hundred direct iterations are skipped.
 set xtrtol=3
-option klu
-tran 0.5n 7700n
+option klu noopiter
+tran 2n 7700n
 let residue = v(xadc.xcore.outp) - v(xadc.xcore.outn)
 set wr_singlescale
 set wr_vecnames
