@@ -107,7 +107,7 @@ foreach case 1 2
     set decision = 0
   end
   reset
-  tran 10p 565n 0 50p
+  tran 10p 565n 0 200p
   let residue = v(outp) - v(outn)
   let half = v(vdd)[0]/2
   meas tran t_close when v(a_amp)=half rise=1
