@@ -73,7 +73,7 @@ trim-corners: all deps
 	  $(PYTHON) -m adc8.spread build/signoff/adc8.sim.trim/spec/trim offset_lsb || exit 1; \
 	done 2>&1 | tee build/trim-corners.log
 
-CROSSING_BENCHES := ota_open trim_loop loop settle noise startup comparator_tb comparator_offset track_hold_tb ladder_tb phases_tb
+CROSSING_BENCHES := ota_open trim_loop loop settle noise startup lockup comparator_tb comparator_offset track_hold_tb ladder_tb phases_tb
 CROSSINGS        := ss_cold_lowrc ss_hot_lowrc ff_hot_low ff_hot_highrc ff_cold_highrc
 
 # One worker for each crossing, each with its own copy of the configuration, so that their run
