@@ -25,5 +25,16 @@ The largest measured static error is +0.62 LSB, at −396 mV; at −490 mV it is
 to the 1 LSB row is 0.38 LSB, above the 0.25 LSB at which the largest term would have been cut. The
 gain terms, not the offset, carry the error at the ends of the range. On the schematic the same
 run gave a gain error of −0.18 %, the track-and-hold's alone, so the drawn residue stage added
-about −0.16 %. Its source was not traced; one candidate is the coupling of about 0.85 fF between
-each pair's Cs plates and the opposite side's summing node in the interleaved array.
+about −0.16 %.
+
+## After the reset coupling was balanced
+
+The drawn stage's share came from the ota reset switch in the mdac, whose drops coupled about 2 fF
+from each output to its own summing node in parallel with Cf, and from top-plate lanes that
+crossed one summing node and not the other (mdac reset coupling note). Both are balanced now, and
+each pair's Cs/Cf reads within 0.073 % of 1.000 at every corner (row pair_ratio). In the CI run of
+commit fce6b06 the largest static error at ss_cold is +0.457 LSB, at −490 mV. A straight line
+through its 13 in-range levels gives a gain error of −0.25 % (the track-and-hold's −0.2 % is now
+most of it), an offset of +0.17 LSB with the mapping's quarter LSB in it, and at most 0.03 LSB left
+over, where 0.23 LSB had been. The other corners read +0.27 (tt), +0.32 (ss_hot) and +0.44 LSB
+(ff_cold) at most, so the row keeps more than half an LSB of margin everywhere.
