@@ -146,19 +146,19 @@ After the ota, the mdac and the model landed, the layout scripts, the extracted 
    * - The ota reset switch sits in parallel with Cf: its two metal-2 drops coupled 2.16 fF (outp to sump) and 1.88 fF (outn to sumn), so the extracted Cs/Cf read 0.9885 on pair A and 0.9923 on pair B.
      - serious
      - A held-off copy of each reset switch, wired crosswise (outn to sump, outp to sumn), with the same drops and a vss strap between the drops of each, in schematic and layout. The differential imbalance of the four couplings fell from 3.45 fF to 0.017 fF (mdac reset coupling note). The model and static error documents no longer put the shortfall on the lane wiring.
-     - Row pair_ratio (model bench, every corner): each pair's extracted Cs/Cf, pair A in passes 2 and 4 and pair B in passes 3 and 5, within 0.1% of 1.000. RATIO_RESULT
+     - Row pair_ratio (model bench, every corner): each pair's extracted Cs/Cf, pair A in passes 2 and 4 and pair B in passes 3 and 5, within 0.1% of 1.000. In the clean-clone CI run of fce6b06 the largest distance is 0.073% (ss_hot), against 1.1% before; the model's DNL is 0.134 LSB at worst.
    * - The sign-off corners left out the worst corners of two binding rows: 56.6 degrees in the reset at ss_hot_lowrc, and 40.2 ns of settling at ff_hot_highrc.
      - serious
      - The reset is compensated on its own: rst joins a second Miller capacitor of 14 x 12 um on each side through a 6/0.15 nfet, and the amplify Miller capacitors shrank from 14 x 16 to 14 x 13 um (reset margin note).
-     - Rows settle, ota_pm_dm and ota_pm_cm of the residue configuration at its five corners, extracted. LOOP_RESULT
+     - Rows settle, ota_pm_dm and ota_pm_cm of the residue configuration at its five corners, extracted. In the clean-clone CI run of fce6b06: 70.2 degrees differential (the reset with cmfb2 at ss_hot_lowrc; the amplify loads there read 71.1 to 71.9 degrees), 81.4 degrees common mode and 28.9 ns of settling (ff_hot_highrc).
    * - The model's capacitor mismatch was applied in the favourable direction only, and pair A's pass-2 ratio stood in for its later passes.
      - serious
      - The model bench runs the kit's 3 sigma mismatch in both directions and prints sndr_db and dnl_lsb as the worse of the two; the model takes pair A's pass-2 ratio for pass 2 and its later-pass ratio for passes 4, 6 and 8 (Real-number model document).
-     - Rows sndr and dnl at every corner, on the worse direction. MODEL_RESULT
+     - Rows sndr and dnl at every corner, on the worse direction. In the clean-clone CI run of fce6b06: SNDR 49.00 dB and DNL 0.134 LSB at worst, and the planted fault of a Cf unit of pair B wired as Cs reads 2.80 to 2.91 LSB of DNL.
    * - The ota tail kept 37.8 mV above saturation at ss, 1.71 V, 0 C with low resistance.
      - minor
      - The tail mirrors a diode of twice the pb unit's width, fed by one nb unit, so it runs at about 0.7 of the pb overdrive (tail headroom note).
-     - Rows ota_tail_headroom and ota_gm1_spread of the residue configuration at each of its corners at 0 C and 100 C. HEADROOM_RESULT
+     - Rows ota_tail_headroom and ota_gm1_spread of the residue configuration at each of its corners at 0 C and 100 C. In the clean-clone CI run of fce6b06: 97.9 mV at ss_hot_lowrc and 0 C, and a gm1 spread of 6.95% at ff_cold and 100 C.
    * - The review table said the trim bench forms the offset from d1 to d7 and r7, and the offset document said four samples a corner where the row runs two.
      - minor
      - Both documents now say what is run: three passes from reset with a zero input, the offset from the held value and the first two residues at their pass weights, and 2 samples at each of ss_hot, ss_cold and ff_cold.

@@ -28,6 +28,7 @@ SIZE = (6, 4)
 DPI = 100
 MAX_BYTES = 60_000
 FLOOR_DBFS = -120
+SIGNS = ("a_up", "a_down")  # the model bench's two directions of the capacitor mismatch
 
 
 class InputError(Exception):
@@ -101,18 +102,23 @@ def corner_folders(folder, corners):
 
 # SPECTRUM
 def load_spectrum(folder, corners, rows):
-    path = need(folder / "spec" / "model" / "tt" / "model" / "sine.codes")
-    try:
-        codes = linearity.check_codes(np.loadtxt(path, ndmin=1))
-        samples = model_bench.SPECTRUM_SAMPLES
-        if codes.size != samples:
-            raise ValueError(f"{codes.size} codes, not {samples}")
-        input_bin = linearity.coherent_bin(samples)
-        metrics = linearity.sine_metrics(codes, input_bin)
-    except OSError as error:
-        raise InputError(f"{path}: unreadable ({error.strerror})") from None
-    except ValueError as error:
-        raise InputError(f"{path}: {error}") from None
+    # The model runs the capacitor mismatch in both directions, and the row judges the lower SNDR.
+    records = []
+    for sign in SIGNS:
+        path = need(folder / "spec" / "model" / "tt" / "model" / f"sine_{sign}.codes")
+        try:
+            codes = linearity.check_codes(np.loadtxt(path, ndmin=1))
+            samples = model_bench.SPECTRUM_SAMPLES
+            if codes.size != samples:
+                raise ValueError(f"{codes.size} codes, not {samples}")
+            input_bin = linearity.coherent_bin(samples)
+            metrics = linearity.sine_metrics(codes, input_bin)
+        except OSError as error:
+            raise InputError(f"{path}: unreadable ({error.strerror})") from None
+        except ValueError as error:
+            raise InputError(f"{path}: {error}") from None
+        records.append((metrics.sndr_db, path, codes, samples, input_bin, metrics))
+    _, path, codes, samples, input_bin, metrics = min(records, key=lambda record: record[0])
 
     # dBFS against a sine of 2^(BITS - 1) codes peak, with the scaling of sine_metrics
     values = codes.astype(float)
@@ -144,7 +150,15 @@ def draw_spectrum(data):
 
 # DNL AND INL
 def load_linearity(folder, corners, rows):
-    path = need(folder / "spec" / "model" / "tt" / "model" / "linearity.txt")
+    found = [read_linearity(need(folder / "spec" / "model" / "tt" / "model" / f"linearity_{sign}.txt"))
+             for sign in SIGNS]
+    path, values = max(found, key=lambda record: np.max(np.abs(record[1][:, 1])))
+    return dict(sources=[path], code=values[:, 0], dnl=values[:, 1], inl=values[:, 2],
+                title=f"DNL and INL, {corners['tt']}, model")
+
+
+def read_linearity(path):
+    """Code, DNL and INL of one code-density record; the larger DNL of the two signs is drawn."""
     try:
         with open(path) as handle:
             header = handle.readline().lstrip("#").split()
@@ -159,8 +173,7 @@ def load_linearity(folder, corners, rows):
         raise InputError(f"{path}: unreadable ({error.strerror})") from None
     except ValueError as error:
         raise InputError(f"{path}: {error}") from None
-    return dict(sources=[path], code=values[:, 0], dnl=values[:, 1], inl=values[:, 2],
-                title=f"DNL and INL, {corners['tt']}, model")
+    return path, values
 
 
 def draw_linearity(data):

@@ -69,33 +69,36 @@ Conditions are the four sign-off corners and 20 fixed mismatch samples at tt:
 | ss_cold | ss | 1.71 V | 0 °C | high |
 | ff_cold | ff | 1.89 V | 0 °C | low |
 
-Every figure in the table comes from one CI run of the sign-off (`signoff run signoff/adc8.toml`) on commit 6fb95c6. The column "from" says how each was obtained. Extracted layout means transistor simulation with the ota and mdac from their extracted layout and every other cell on its schematic. Model means the real-number model of the analog side around the RTL, with every parameter set from block runs at the same corner, as the Real-number model document describes in section Parameters from block runs. Typ is the value at tt, and min and max are the least and greatest over the corners the row runs at, unless the conditions name samples. For the untrimmed offset, min and max are the mean less and plus three standard deviations over the samples. The limit is the sign-off limit of the row.
+Every figure in the table comes from one CI run of the sign-off (`signoff run signoff/adc8.toml`) on commit fce6b06. The column "from" says how each was obtained. Extracted layout means transistor simulation with the ota and mdac from their extracted layout and every other cell on its schematic. Model means the real-number model of the analog side around the RTL, with every parameter set from block runs at the same corner, as the Real-number model document describes in section Parameters from block runs. The model applies the kit's 3σ Cs/Cf mismatch to the two capacitor pairs in both directions, and its figures are those of the worse direction. Typ is the value at tt, and min and max are the least and greatest over the corners the row runs at, unless the conditions name samples. For the untrimmed offset, min and max are the mean less and plus three standard deviations over the samples. The limit is the sign-off limit of the row.
 
 | parameter | conditions | min | typ | max | unit | limit | from |
 |---|---|---|---|---|---|---|---|
-| power, vdd and both reference pins | tt, converting | | 1.058 | | mW | ≤ 4 | extracted layout |
-| code error, stepped input | 15 levels from −0.52 to +0.52 V | | 0 | 1 | LSB | ≤ 1 | extracted layout |
-| SNDR | 0.980 MHz sine at 0.998 of full scale, 4096 samples | 47.63 | 48.34 | 48.88 | dB | ≥ 45 | model |
-| SFDR | the same record | | 55.6 | | dB | | model |
-| ENOB | the same record | | 7.74 | | bit | | model |
-| DNL, largest magnitude | code density, 620000 samples of a sine at 1.02 of full scale | | 0.254 | 0.323 | LSB | ≤ 0.8 | model |
-| INL, largest magnitude, end point | the same record | | 0.414 | | LSB | | model |
-| model against transistors | stepped input, largest code difference | | | 1 | LSB | ≤ 1 | model, extracted layout |
-| input-referred noise | .noise and sampling kT/C, an estimate | 0.097 | 0.111 | 0.115 | LSB rms | ≤ 0.3 | extracted layout |
-| offset, trim 00000 | tt, 20 samples | −3.39 | | +3.68 | LSB | ±6 | extracted layout |
-| offset, trimmed | tt, 20 samples | −0.173 | | +0.170 | LSB | ±0.5 | extracted layout |
-| offset, trimmed at 27 °C and 1.8 V, run at the corner | ss_hot, ss_cold and ff_cold, 2 samples each | −0.171 | | +0.232 | LSB | ±0.5 | extracted layout |
-| trim step change, 27 °C to 0 °C | | +0.58 | | +0.78 | % | ±5 | extracted layout |
-| trim step change, 27 °C to 100 °C | | −3.32 | | −2.84 | % | ±5 | extracted layout |
-| residue settling to 0.25 LSB | full-scale residue, from the amplify edge | 22.5 | 27.9 | 33.7 | ns | ≤ 40 | extracted layout |
-| ota phase margin, differential | smallest over the amplify A, amplify B and reset loads | 63.8 | 69.6 | | ° | ≥ 60 | extracted layout |
-| ota phase margin, common mode | the same loads | 77.0 | 78.7 | | ° | ≥ 60 | extracted layout |
+| power, vdd and both reference pins | tt, converting | | 1.074 | | mW | ≤ 4 | extracted layout |
+| code error, stepped input | 15 levels from −0.52 to +0.52 V | | 0 | 0 | LSB | ≤ 1 | extracted layout |
+| static error, stepped input | the 13 levels inside full scale, continuous | | 0.267 | 0.457 | LSB | ≤ 1 | extracted layout |
+| SNDR | 0.980 MHz sine at 0.998 of full scale, 4096 samples | 49.00 | 49.26 | 49.40 | dB | ≥ 45 | model |
+| SFDR | the same records, worse direction | | 69.8 | | dB | | model |
+| ENOB | the same records, worse direction | | 7.89 | | bit | | model |
+| DNL, largest magnitude | code density, 620000 samples of a sine at 1.02 of full scale | | 0.134 | 0.134 | LSB | ≤ 0.8 | model |
+| INL, largest magnitude, end point | the same records, worse direction | | 0.126 | | LSB | | model |
+| model against transistors | stepped input, largest code difference | | | 0 | LSB | ≤ 1 | model, extracted layout |
+| input-referred noise | .noise and sampling kT/C, an estimate | 0.103 | 0.118 | 0.123 | LSB rms | ≤ 0.3 | extracted layout |
+| offset, trim 00000 | tt, 20 samples | −4.60 | | +4.51 | LSB | ±6 | extracted layout |
+| offset, trimmed | tt, 20 samples | −0.157 | | +0.285 | LSB | ±0.5 | extracted layout |
+| offset, trimmed at 27 °C and 1.8 V, run at the corner | ss_hot, ss_cold and ff_cold, 2 samples each | −0.090 | | +0.157 | LSB | ±0.5 | extracted layout |
+| trim step change, 27 °C to 0 °C | | +0.81 | | +0.94 | % | ±5 | extracted layout |
+| trim step change, 27 °C to 100 °C | | −3.91 | | −3.15 | % | ±5 | extracted layout |
+| residue settling to 0.25 LSB | full-scale residue, from the amplify edge | 15.0 | 19.4 | 29.8 | ns | ≤ 40 | extracted layout |
+| ota phase margin, differential | smallest over the amplify A, amplify B and reset loads | 72.3 | 74.1 | | ° | ≥ 60 | extracted layout |
+| ota phase margin, common mode | the same loads | 81.4 | 83.1 | | ° | ≥ 60 | extracted layout |
+| Cs/Cf of each pair, from 1.000 | pair A in passes 2 and 4, pair B in passes 3 and 5 | | 0.056 | 0.073 | % | ≤ 0.1 | extracted layout |
 | bias start-up | 10 µs supply ramp, currents within 5% | | | 0 | µs | ≤ 10 | extracted layout |
-| start-up | 1 µs supply ramp, every block within 5% | | | 1.11 | µs | ≤ 10 | extracted layout |
-| recovery from a brown-out | 1 µs dip to 0.8 V | | | 0.88 | µs | ≤ 10 | extracted layout |
+| start-up | 1 µs supply ramp, every block within 5% | | | 1.13 | µs | ≤ 10 | extracted layout |
+| recovery from a brown-out | 1 µs dip to 0.8 V | | | 0.85 | µs | ≤ 10 | extracted layout |
+| recovery from outputs at vdd | pass-1 reset, outputs released from vdd | | 0.39 | 0.40 | µs | ≤ 1 | extracted layout |
 | vrefp − vrefn on chip | end of each pass, 10 Ω per reference pin | 0.49967 | | | V | ≥ 0.4995 | extracted layout |
 
-The model's DNL and SNDR carry the residue stage as extracted, whose pairs read a Cs/Cf of 0.9885 and 0.9923 at tt against 1.000 on the schematic, so the drawn stage amplifies by about 1.989. On the schematic the model gives 0.066 LSB of DNL and 49.2 dB of SNDR at ff_cold (Real-number model document, section Schematic and extracted layout). SFDR, ENOB and INL are not sign-off rows. They are printed by the model bench at tt from the same records as SNDR and DNL. The noise is an estimate, because ngspice has no periodic noise analysis. Each sampling step is simulated as a copy of the circuit frozen in that phase, and its .noise is integrated and referred to the input. These terms and the sampling kT/C add in power.
+The model's DNL and SNDR carry the residue stage as extracted, whose pairs read a Cs/Cf within 0.073% of 1.000 at every corner, and the kit's 3σ capacitor mismatch on top in the worse direction. On the schematic the model gives 0.120 LSB of DNL and 49.01 dB of SNDR at ff_cold (`signoff sim --schematic` of the same commit), so the drawn stage adds no linearity error of its own that the model sees. SFDR, ENOB and INL are not sign-off rows. They are printed by the model bench at tt from the same records as SNDR and DNL, for each direction of the mismatch; the table gives the worse. The noise is an estimate, because ngspice has no periodic noise analysis. Each sampling step is simulated as a copy of the circuit frozen in that phase, and its .noise is integrated and referred to the input. These terms and the sampling kT/C add in power.
 
 ## Plots
 
@@ -103,15 +106,15 @@ The plots are drawn from the same run by `python3 doc/plots.py build/signoff/adc
 
 ![Output spectrum of the model at tt](plot_spectrum.png)
 
-Output spectrum of the model at tt, from the record of the SNDR row. The level is relative to a full-scale sine, and no window is applied because the record is coherent.
+Output spectrum of the model at tt, from the record of the SNDR row in the direction of the capacitor mismatch with the lower SNDR. The level is relative to a full-scale sine, and no window is applied because the record is coherent.
 
 ![DNL and INL of the model at tt](plot_linearity.png)
 
-DNL and end-point INL of the model at tt from the code-density record of the DNL row.
+DNL and end-point INL of the model at tt from the code-density record of the DNL row, in the direction of the mismatch with the larger DNL.
 
 ![Residue settling at every corner](plot_settle.png)
 
-Residue of the settling bench at every corner, with the ota and mdac from their extracted layout. Time runs from the amplify edge, when the switches of pair A close. The lower panel shows the residue against its value at the end of the pass with the 0.25 LSB band.
+Residue of the settling bench at every corner, with the ota and mdac from their extracted layout. Time runs from the amplify edge, when the switches of pair A close. The lower panel shows the residue against its value at the end of the pass with the 0.25 LSB band. The step near 26 ns is the CMFB refresh at the falling clock edge, which sets the settling time at the slow corners. The plot shows the first of the bench's two cases (d = +1), and the row takes the slower of the two.
 
 ![Trim transfer of the mismatch samples](plot_trim.png)
 
@@ -153,7 +156,7 @@ Every figure above was obtained with each reference pin driven from an ideal sou
 
 ## Layout
 
-The ota and the mdac of the residue stage are drawn, and every transistor bench of the sign-off simulates them from their extracted layout. The ota occupies 13614 µm² and the mdac 12643 µm², as reported by the residue stage's own sign-off. The logic synthesizes to 96 cells with 1105 µm² of cell area in the stock OpenROAD flow (Logic document, section Flow). The bias, track-and-hold, ladder, comparator and phases cells are not drawn yet, so the macro's outline and pin placement are still open.
+The ota and the mdac of the residue stage are drawn, and every transistor bench of the sign-off simulates them from their extracted layout. The ota occupies 14436 µm² and the mdac 13280 µm², as reported by the residue stage's own sign-off. The logic synthesizes to 96 cells with 1105 µm² of cell area in the stock OpenROAD flow (Logic document, section Flow). The bias, track-and-hold, ladder, comparator and phases cells are not drawn yet, so the macro's outline and pin placement are still open.
 
 ![Layout of the ota](ota_layout.png)
 
@@ -161,4 +164,4 @@ The ota and the mdac of the residue stage are drawn, and every transistor bench 
 
 ## Limitations
 
-The sign-off corners pair slow transistors with high resistance and capacitance and fast transistors with low. At crossings that they leave out, three figures miss their limits in runs outside CI, as the Crossings of the ranges document reports. The ota's reset-phase margin falls to 59.0° at ss, 1.71 V, 0 °C and low resistance and capacitance, and to 56.6° at 100 °C. The residue settles in 40.2 ns at ff, 1.71 V, 100 °C and high resistance and capacitance. The ota input-pair tail keeps 37.8 mV above saturation at ss, 1.71 V, 0 °C and low resistance, against the 50 mV of its row.
+LIMITATIONS_TEXT

@@ -25,6 +25,7 @@ The Miller capacitors are now 14 × 13 µm, and a second capacitor of 14 × 12 �
 them only while rst is high. Its top plate reaches xp through a 6/0.15 nfet, whose resistance adds
 to the nulling resistor; with 2 µm the reset margin was 54° at ss_hot_lowrc, because xp sits near
 0.8 V and the switch is weak there. In amplify the open top plate leaves only its small parasitic
-on xp. On the extracted layout the smallest differential margin is 70.8° (amplify at ss_hot_lowrc),
-the reset's 72.9° at the same corner, and the slowest residue settles in 28.9 ns (ss_hot), from
-`signoff sim signoff/residue.toml loop` and `settle` on the working tree of this change.
+on xp. In the clean-clone CI run of fce6b06, with the mdac's couplings balanced as well, the
+residue configuration reads a smallest differential margin of 70.2° (the reset with cmfb2 at
+ss_hot_lowrc, where the amplify loads read 71.1° to 71.9°) and 28.9 ns of settling at worst
+(ff_hot_highrc).
