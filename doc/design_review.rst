@@ -167,3 +167,7 @@ After the ota, the mdac and the model landed, the layout scripts, the extracted 
      - minor
      - One name each; the logic bench lanes use TH_GAIN, CMP_HI_OFFSET and CMP_LO_OFFSET.
      - Row logic_bench, whose lanes set the remaining names; tests/test_model.py checks that a parameter file with the old name hold_gain stops the model.
+   * - The datasheet said an input beyond full scale reads the end code. At 100 C and 1.89 V it reads short of it.
+     - minor
+     - The datasheet states this in sections Coding and Limitations.
+     - None. No project bench runs this case.

@@ -30,13 +30,13 @@ adc8 is an 8-bit, 2 MS/s redundant cyclic ADC hard macro on SKY130 for supply-dr
 
 ## Results
 
-Every figure in the column "extracted" comes from one run of `.ci/run` on a clean clone of commit fce6b06 (`signoff run` on signoff/residue.toml and signoff/adc8.toml, 1514 s of wall time on 8 cores, 157.0 minutes of tool CPU time; both SIGNOFF PASS). In that run the ota and the mdac are simulated from their extracted layout (capacitance only) and every other cell from its schematic, with junction areas and estimated wire loads. The value given is the worst over the corners tt, ss_hot, ss_cold and ff_cold, or over the fixed mismatch samples where the row has samples. The column "schematic" comes from `signoff sim --schematic` runs of the same circuits at ss_hot, ss_cold and ff_cold only (the model at ff_cold, the converter at ss_cold), and gives the worst of the corners run.
+Every figure in the column "extracted" comes from one run of `.ci/run` on a clean clone of commit fce6b06 (`signoff run` on signoff/residue.toml and signoff/adc8.toml, 1514 s of wall time on 8 cores, 157.0 minutes of tool CPU time; both SIGNOFF PASS). In that run the ota and the mdac are simulated from their extracted layout (capacitance only) and every other cell from its schematic, with junction areas and estimated wire loads. The value given is the worst over the corners tt, ss_hot, ss_cold and ff_cold, or over the fixed mismatch samples where the row has samples. The column "schematic" comes from `signoff sim --schematic` runs of the same circuits at ss_hot, ss_cold and ff_cold only (the model at ff_cold, the converter at ss_cold, the converter's run on commit bab0fc2, whose circuits are those of fce6b06), and gives the worst of the corners run.
 
 | row | limit | extracted | where | schematic | from |
 |---|---|---|---|---|---|
-| convert_typical: code error, stepped input, 15 levels | ≤ 1 LSB | 0 LSB | tt | | transistors and logic |
-| convert: the same at every corner | ≤ 1 LSB | 0 LSB | every corner | SCH_CONVERT | transistors and logic |
-| power: supply and both reference pins | ≤ 4 mW | 1.074 mW | tt | SCH_POWER | transistors |
+| convert_typical: code error, stepped input, 15 levels at code centres | ≤ 1 LSB | 0 LSB | tt | | transistors and logic |
+| convert: the same at every corner | ≤ 1 LSB | 0 LSB | every corner | 0 LSB (ss_cold) | transistors and logic |
+| power: supply and both reference pins | ≤ 4 mW | 1.074 mW | tt | 0.774 mW (ss_cold) | transistors |
 | offset_trimmed: code from 27 °C and 1.8 V | ±0.5 LSB | −0.157 to +0.285 LSB | tt, 20 samples | | transistors and logic |
 | offset_untrimmed (stretch): 3σ about the mean | ±6 LSB | −4.60 to +4.51 LSB | tt, 20 samples | | transistors and logic |
 | noise: from .noise and sampling kT/C, an estimate | ≤ 0.3 LSB rms | 0.123 LSB rms | ff_cold | 0.119 LSB rms (ff_cold) | transistors |
@@ -48,7 +48,7 @@ Every figure in the column "extracted" comes from one run of `.ci/run` on a clea
 | sndr: near-Nyquist sine, 4096 coherent samples, worse mismatch sign | ≥ 45 dB | 49.00 dB | ff_cold | 49.01 dB (ff_cold) | model, from block runs at the corner |
 | sndr_stretch | ≥ 47 dB | 49.00 dB | ff_cold | 49.01 dB | model |
 | dnl: code density, 620000 samples, worse mismatch sign | ≤ 0.8 LSB | 0.134 LSB | tt | 0.120 LSB (ff_cold) | model |
-| model_agreement: model against transistors, stepped input | ≤ 1 LSB | 0 LSB | every corner | SCH_AGREE | model and transistors |
+| model_agreement: model against transistors, stepped input | ≤ 1 LSB | 0 LSB | every corner | 0 LSB (ss_cold) | model and transistors |
 | logic_bench: failed checks | 0 | 0 | | | RTL and model in Icarus |
 | logic_reset: unknown outputs | 0 | 0 | | | RTL in Icarus |
 | logic_route: violations after routing | 0 | 0 | | | stock OpenROAD flow |

@@ -26,7 +26,7 @@ adc8 is an 8-bit, 2 MS/s analog-to-digital converter hard macro for the SKY130 p
 
 ## Coding
 
-The differential input vin = inp − inn spans −0.5 V to +0.5 V, so one LSB is 1 V / 256 = 3.906 mV. The code is offset binary and reads 128 at zero input. Every code transition lies a quarter LSB below that of an ideal quantizer, because the correction maps the sum of the decisions D to (D + 256)/2 rounded down. The offset figures below include this quarter LSB. An input beyond full scale reads the end code, within the 1 LSB of the stepped-input figure, and the stepped input reaches ±0.52 V.
+The differential input vin = inp − inn spans −0.5 V to +0.5 V, so one LSB is 1 V / 256 = 3.906 mV. The code is offset binary and reads 128 at zero input. Every code transition lies a quarter LSB below that of an ideal quantizer, because the correction maps the sum of the decisions D to (D + 256)/2 rounded down, so an input within a quarter LSB below an ideal transition reads one code above an ideal quantizer. The offset figures below include this quarter LSB. At the four sign-off corners an input 20 mV beyond full scale (±0.52 V, the ends of the stepped input) reads the end code. At 100 °C and 1.89 V an input beyond full scale reads short of the end code, the further the larger the input, so a code short of the end does not show that the input stayed inside full scale. The conversion after an over-range one starts with the ota at its rails, and its second pass settles more slowly than the settling row states.
 
 ## Timing
 
@@ -74,7 +74,7 @@ Every figure in the table comes from one CI run of the sign-off (`signoff run si
 | parameter | conditions | min | typ | max | unit | limit | from |
 |---|---|---|---|---|---|---|---|
 | power, vdd and both reference pins | tt, converting | | 1.074 | | mW | ≤ 4 | extracted layout |
-| code error, stepped input | 15 levels from −0.52 to +0.52 V | | 0 | 0 | LSB | ≤ 1 | extracted layout |
+| code error, stepped input | 15 levels at code centres from −0.52 to +0.52 V | | 0 | 0 | LSB | ≤ 1 | extracted layout |
 | static error, stepped input | the 13 levels inside full scale, continuous | | 0.267 | 0.457 | LSB | ≤ 1 | extracted layout |
 | SNDR | 0.980 MHz sine at 0.998 of full scale, 4096 samples | 49.00 | 49.26 | 49.40 | dB | ≥ 45 | model |
 | SFDR | the same records, worse direction | | 69.8 | | dB | | model |
@@ -88,7 +88,7 @@ Every figure in the table comes from one CI run of the sign-off (`signoff run si
 | offset, trimmed at 27 °C and 1.8 V, run at the corner | ss_hot, ss_cold and ff_cold, 2 samples each | −0.090 | | +0.157 | LSB | ±0.5 | extracted layout |
 | trim step change, 27 °C to 0 °C | | +0.81 | | +0.94 | % | ±5 | extracted layout |
 | trim step change, 27 °C to 100 °C | | −3.91 | | −3.15 | % | ±5 | extracted layout |
-| residue settling to 0.25 LSB | full-scale residue, from the amplify edge | 15.0 | 19.4 | 29.8 | ns | ≤ 40 | extracted layout |
+| residue settling to 0.25 LSB | full-scale residue after an in-range conversion, from the amplify edge | 15.0 | 19.4 | 29.8 | ns | ≤ 40 | extracted layout |
 | ota phase margin, differential | smallest over the amplify A, amplify B and reset loads | 72.3 | 74.1 | | ° | ≥ 60 | extracted layout |
 | ota phase margin, common mode | the same loads | 81.4 | 83.1 | | ° | ≥ 60 | extracted layout |
 | Cs/Cf of each pair, from 1.000 | pair A in passes 2 and 4, pair B in passes 3 and 5 | | 0.056 | 0.073 | % | ≤ 0.1 | extracted layout |
@@ -164,4 +164,8 @@ The ota and the mdac of the residue stage are drawn, and every transistor bench 
 
 ## Limitations
 
-LIMITATIONS_TEXT
+- At 100 °C and 1.89 V an input beyond full scale reads short of the end code (section Coding).
+- The conversion after an over-range one settles more slowly in its second pass than the settling row states (section Coding).
+- The input has been simulated only from an ideal source through 1 kΩ per pin at 1.0 V common mode (section Input drive).
+- The reference has been simulated only from ideal sources through 10 Ω per pin with no capacitor at the pins (section Reference).
+- The bias, track-and-hold, ladder, comparator and phases cells are not drawn yet, so the macro's outline and pin placement are open (section Layout).
